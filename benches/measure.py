@@ -1,0 +1,156 @@
+"""Code-stream measurements of the ragtimecap core."""
+
+import math
+
+BITS = 7
+# Full scale spans 0 to 5 pF. The nominal line through the targets A1 = D(1 pF) and A4 = D(4 pF)
+# comes from the typical design at mid trim codes and never changes with corner or trim.
+SPAN_PF = 5.0
+TARGET_A1 = 23.35
+TARGET_A4 = 49.64
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from what was given."""
+
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def read_table(text, columns):
+    """Rows of an ngspice wrdata file as lists of floats; every row must hold exactly columns numbers."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise MeasureError(f"line {number} has {len(words)} numbers, not {columns}")
+        rows.append([_finite(word, f"line {number}") for word in words])
+    if not rows:
+        raise MeasureError("the table is empty")
+    return rows
+
+
+def sample_codes(rows, sample_times, vdd):
+    """CODE at each sample time, from wrdata rows of (time, bit) pairs with C0 first.
+
+    A bit between 20 % and 80 % of the supply is undecided, and so is a time the table does not reach.
+    """
+    if len(rows[0]) != 2 * BITS:
+        raise MeasureError(f"rows hold {len(rows[0])} numbers, not {2 * BITS}")
+    times = [row[0] for row in rows]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the table's times go backwards")
+    codes = []
+    for when in sample_times:
+        if when < times[0] or when > times[-1]:
+            raise MeasureError(f"no data at {when:.4g} s")
+        index = min(range(len(times)), key=lambda i: abs(times[i] - when))
+        code = 0
+        for bit in range(BITS):
+            level = rows[index][2 * bit + 1] / vdd
+            if 0.2 < level < 0.8:
+                raise MeasureError(f"bit C{bit} is undecided ({level:.2f} of the supply) at {when:.4g} s")
+            code |= (level >= 0.8) << bit
+        codes.append(code)
+    return codes
+
+
+def mean_code(codes, settle=10, count=40):
+    """Mean of count codes after the first settle codes."""
+    if len(codes) < settle + count:
+        raise MeasureError(f"{len(codes)} codes, fewer than {settle} settling and {count} averaged")
+    kept = codes[settle:settle + count]
+    return sum(kept) / count
+
+
+def nominal_code(capacitance_pf, a1=TARGET_A1, a4=TARGET_A4):
+    """Code of the nominal transfer line through A1 at 1 pF and A4 at 4 pF."""
+    return a1 + (a4 - a1) / 3.0 * (capacitance_pf - 1.0)
+
+
+def full_scale(a1=TARGET_A1, a4=TARGET_A4):
+    """Code span from 0 to 5 pF on the line through A1 and A4."""
+    span = (a4 - a1) / 3.0 * SPAN_PF
+    if span <= 0:
+        raise MeasureError(f"the line through A1 = {a1} and A4 = {a4} does not rise")
+    return span
+
+
+def track_pct(means):
+    """Worst distance of the 0.5 and 4.5 pF means from the line through the 1 and 4 pF means, in % of its span."""
+    for needed in (0.5, 1.0, 4.0, 4.5):
+        if needed not in means:
+            raise MeasureError(f"no mean code at {needed} pF")
+    a1, a4 = _finite(means[1.0], "D(1 pF)"), _finite(means[4.0], "D(4 pF)")
+    span = full_scale(a1, a4)
+    errors = [abs(_finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)) for c in (0.5, 4.5)]
+    return max(errors) / span * 100.0
+
+
+def trimmed_track_pct(means, a1=TARGET_A1, a4=TARGET_A4):
+    """Worst distance of the 0.5 and 4.5 pF means from the nominal line, in % of full scale."""
+    span = full_scale(a1, a4)
+    errors = []
+    for c in (0.5, 4.5):
+        if c not in means:
+            raise MeasureError(f"no mean code at {c} pF")
+        errors.append(abs(_finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)))
+    return max(errors) / span * 100.0
+
+
+def offset_pct(d0, a1=TARGET_A1, a4=TARGET_A4):
+    """Zero-input offset against the nominal line, signed, in % of full scale."""
+    return (_finite(d0, "D(0)") - nominal_code(0.0, a1, a4)) / full_scale(a1, a4) * 100.0
+
+
+def settle_cycles(codes, band=3.0, tail=20):
+    """Cycles until every later code lies within band of the mean of the last tail codes."""
+    if len(codes) < 2 * tail:
+        raise MeasureError(f"{len(codes)} codes are too few to judge settling against the last {tail}")
+    final = sum(codes[-tail:]) / tail
+    if any(abs(code - final) > band for code in codes[-tail:]):
+        raise MeasureError(f"the last {tail} codes spread wider than {band} about their mean")
+    first = len(codes)
+    while first > 0 and abs(codes[first - 1] - final) <= band:
+        first -= 1
+    return first
+
+
+def recover_cycles(codes, release, band=3.0, tail=20):
+    """Cycles after the code at index release until the stream settles."""
+    if not 0 <= release < len(codes):
+        raise MeasureError(f"release index {release} is outside {len(codes)} codes")
+    return settle_cycles(codes[release:], band, tail)
+
+
+def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=TARGET_A1, a4=TARGET_A4):
+    """GAIN and OFS codes that move D(1 pF) to A1 and D(4 pF) to A4.
+
+    The code is taken as linear in the input time, D = k T_in + d, and T_in as inversely proportional to
+    the charging current. gain_per_code is the relative current step of one GAIN code about 128, and
+    offset_ns_per_code the input time added by one OFS code about 128 at mid gain.
+    """
+    for value, what in ((gain_per_code, "gain step"), (offset_ns_per_code, "offset step")):
+        if _finite(value, what) <= 0:
+            raise MeasureError(f"the {what} must be positive, not {value}")
+    if tin4_ns <= tin1_ns or d4 <= d1:
+        raise MeasureError("the 4 pF point must lie above the 1 pF point in both time and code")
+    slope = (d4 - d1) / (tin4_ns - tin1_ns)
+    wanted_span_ns = (a4 - a1) / slope
+    current_ratio = (tin4_ns - tin1_ns) / wanted_span_ns
+    gain = 128 + (current_ratio - 1.0) / gain_per_code
+    gain_code = min(255, max(0, round(gain)))
+    current_ratio = 1.0 + (gain_code - 128) * gain_per_code
+    tin1_scaled = tin1_ns / current_ratio
+    tin1_wanted = tin1_ns + (a1 - d1) / slope
+    offset = 128 + (tin1_wanted - tin1_scaled) / (offset_ns_per_code / current_ratio)
+    return gain_code, min(255, max(0, round(offset)))

@@ -1,0 +1,3 @@
+* counter
+.subckt counter A VDD VSS
+.ends counter

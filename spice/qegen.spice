@@ -1,0 +1,3 @@
+* qegen
+.subckt qegen A VDD VSS
+.ends qegen
