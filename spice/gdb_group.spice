@@ -1,27 +1,29 @@
 * Gated-delay buffer group
 
-* one buffer
 .subckt gdb_group_unit EN RST OUT VBP VBPC VDD VSS
 
-* gated cascode source
-XMSRC SRC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 12 uA, short so its gate charge kicks VBP little
-XMSW CAS ENB SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch keeps its charge small
-XMCAS HOLD VBPC CAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short cascode keeps little channel charge
+* gate the cascode source
+* The switch sits between mirror and cascode, where the swing is small, so
+* its charge and the cascode's stay out of HOLD as far as possible.
+XMSRC SRC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 12 uA; l=1 as in the ring, small gate charge into VBP
+XMSW CAS ENB SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch, little channel charge
+XMCAS HOLD VBPC CAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short cascode, little channel charge to drain into HOLD
 
-* hold capacitor and reset
-XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45   $ 185 fF sets T_off to 12.5 ns, bottom plate on VSS
-XMRST HOLD RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ discharges the trip level within 1 ns at ss
+* hold and reset
+XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5   $ 186 fF sets T_off to 12.5 ns at tt; bottom plate on VSS, so no plate parasitic
+XMRST HOLD RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears HOLD well inside a 2 ns reset at ss
 
-* enable driver
+* drive the switch
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* threshold inverter
-* The pull-down conducts only while EN or OUT is high, so a held level near the
-* threshold draws no current.
-XMTHP TRIP HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ threshold near VDD minus one PMOS threshold
-XMTHE TRIP ENX NTH VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ enable above the input keeps its source still
-XMTHN NTH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sense the threshold
+* The pull-down conducts only while EN or OUT is high. A held level near the
+* threshold then draws no current, and a store that ends past the threshold
+* trips as soon as the buffer is woken.
+XMTHP TRIP HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ 4x minimum area halves the threshold spread
+XMTHE TRIP ENX NTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ enable above the input, so the input source stays on VSS
+XMTHN NTH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ matches the PMOS area
 
 * enable while EN or OUT is high
 XMENAP ENX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -29,7 +31,7 @@ XMENBP ENX OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMENAN ENX ENB NENA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMENBN NENA OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* output buffer
+* buffer the output
 XMB1P MID TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMB1N MID TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB2P OUTB MID VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -38,13 +40,14 @@ XMB3P OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMB3N OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gdb_group_unit
 
-* three matched buffers
 .subckt gdb_group EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBP VBPC VDD VSS
+
+* place three matched buffers
 XU1 EN1 RST1 OUT1 VBP VBPC VDD VSS gdb_group_unit
 XU2 EN2 RST2 OUT2 VBP VBPC VDD VSS gdb_group_unit
 XU3 EN3 RST3 OUT3 VBP VBPC VDD VSS gdb_group_unit
 
-* bias decoupling
+* decouple VBP
 * A source that starts pulls gate charge from VBP. The local capacitor keeps the
 * dip small and slow, so the current stays near linear over a playback.
 XDECVBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ about 2 pF of gate
