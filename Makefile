@@ -5,7 +5,7 @@ BENCH ?= ctc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff pending bench run-tt trim-transistors lock clean
+.PHONY: all check test signoff pending bench run-tt trim-transistors overrange lock clean
 
 all: check
 
@@ -37,8 +37,17 @@ run-tt:
 trim-transistors:
 	$(PYTHON) benches/trim.py
 
+# over-range at any corner; CI runs it at tt
+overrange:
+	RAGTIMECAP_ALL_CORNERS=1 \
+	$(SIGNOFF) sim $(CONFIG) overrange --corner $(CORNER)
+
 lock:
 	$(SIGNOFF) lock
 
 clean:
 	rm -rf build
+
+# a whole-circuit bench at a corner that CI skips
+whole:
+	RAGTIMECAP_ALL_CORNERS=1 $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -9,6 +9,7 @@ CYCLES = 50
 
 
 def main():
+    wholecircuit.typical_only("function")
     setup = wholecircuit.Setup()
     wholecircuit.log(f"function: {len(CAPACITANCES_PF)} whole-circuit runs of {CYCLES} cycles at {setup.vdd} V")
     jobs = []

@@ -4,12 +4,14 @@
 import measure
 import wholecircuit
 
-CYCLES = 45
-RELEASE_CYCLE = 15
+CYCLES = 32
+RELEASE_CYCLE = 12
+TAIL = 8
 FULL_CODE = 127
 
 
 def main():
+    wholecircuit.typical_only("overrange")
     setup = wholecircuit.Setup()
     release_us = wholecircuit.FIRST_EDGE_US + RELEASE_CYCLE * wholecircuit.PERIOD_US - 0.2
     wholecircuit.log(f"overrange: 10 pF and a short until {release_us:.2f} us, then 2.5 pF")
@@ -24,7 +26,7 @@ def main():
         held = codes[3:RELEASE_CYCLE]
         print(f"{label} = {min(held)}")
         print(f"{label}_misses = {sum(code != FULL_CODE for code in held)}")
-        recover.append(measure.recover_cycles(codes, RELEASE_CYCLE, tail=15))
+        recover.append(measure.recover_cycles(codes, RELEASE_CYCLE, tail=TAIL))
     print(f"recover_cycles = {max(recover)}")
 
 

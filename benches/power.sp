@@ -3,7 +3,7 @@
 .param vdd=1.8
 
 * supply, reference and clock
-VDD VDD 0 {vdd}
+VDD VDD 0 PWL(0 0 0.3u {vdd})
 IREF 0 IREF 20u
 RIREF IREF 0 1meg
 CIREF IREF 0 2p
@@ -46,9 +46,11 @@ CL5 C5 0 10f
 CL6 C6 0 10f
 
 * average over 40 cycles after 5 settling cycles
-.options interp
+* The run starts from rest with uic under a supply ramp, because the operating point takes
+* minutes on the frozen ring and dynamic nodes.
+.options interp reltol=2e-3 abstol=1e-10 chgtol=1e-14
 .save i(VDD)
-.tran 10n 45.6u
+.tran 0.5n 45.6u uic
 .meas tran supply_current avg i(VDD) from=5.5u to=45.5u
 .meas tran power_uw param='-supply_current*vdd*1e6'
 .end

@@ -58,6 +58,7 @@ def slopes(setup):
 
 
 def main():
+    wholecircuit.typical_only("trim")
     setup = wholecircuit.Setup()
     wholecircuit.log("trim: slopes and the untrimmed 1 pF and 4 pF points")
     gain_per_code, offset_ns_per_code = slopes(setup)

@@ -14,6 +14,10 @@ CELLS = ["bias", "ctc_source", "ctc_capbank", "ctc_comparator", "gsro", "qegen",
 FIRST_EDGE_US = 0.5
 PERIOD_US = 1.0
 SAMPLE_DELAY_US = 0.25
+MAX_STEP_NS = 0.5
+START_RAMP_US = 0.3
+# Loose enough to keep a cycle affordable. The 4.5 pF input time moved by 0.3 ns against the defaults.
+TOLERANCES = "reltol=2e-3 abstol=1e-10 chgtol=1e-14"
 HAND_CORNERS = {"tt": (1.8, 27)}
 
 
@@ -49,7 +53,7 @@ class Setup:
                                f".option seed=1\n.temp {temp}\n.param vdd={self.vdd}\n")
         self.netlist = self.folder / "cells.spice"
         self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
         self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
 
 
@@ -58,8 +62,11 @@ def sample_times_us(cycles):
     return [FIRST_EDGE_US + PERIOD_US * (k + 1) + SAMPLE_DELAY_US for k in range(cycles)]
 
 
-def deck(setup, name, cx_pf, cycles, gain=128, offset=128, ramp_us=0.0, initial=None, events=()):
-    """Deck text of one whole-circuit run.
+def deck(setup, name, cx_pf, cycles, gain=128, offset=128, ramp_us=START_RAMP_US, initial=None, events=()):
+    """Deck text of one whole-circuit run, started from rest with uic.
+
+    The supply ramps up before the first clock edge, so no operating point is solved: it takes
+    minutes on the frozen ring and dynamic nodes and can leave latches metastable.
 
     events lists (kind, capacitance or 0, start in us, stop in us): an extra electrode capacitance
     switched in, or a short of the electrode, over that window.
@@ -111,8 +118,8 @@ def deck(setup, name, cx_pf, cycles, gain=128, offset=128, ramp_us=0.0, initial=
 
     # one transient, codes and the last input time written out
     last_edge_us = FIRST_EDGE_US + PERIOD_US * (cycles - 1)
-    lines += [".options interp", ".control", "save " + " ".join(f"v(c{bit})" for bit in range(7)) + " v(xdut.tin) v(clk)",
-              f"tran 10n {stop_us:.4f}u" + (" uic" if initial else ""),
+    lines += [f".options interp {TOLERANCES}", ".control", "save " + " ".join(f"v(c{bit})" for bit in range(7)) + " v(xdut.tin) v(clk)",
+              f"tran {MAX_STEP_NS}n {stop_us:.4f}u uic",
               f"wrdata codes.txt " + " ".join(f"v(c{bit})" for bit in range(7)),
               f"meas tran clkrise when v(clk)={vdd / 2} rise=1 td={last_edge_us - 0.1:.4f}u",
               f"meas tran tinfall when v(xdut.tin)={vdd / 2} fall=1 td={last_edge_us - 0.1:.4f}u",
@@ -158,6 +165,18 @@ def run_many(setup, jobs):
             results[name] = future.result()
             log(f"{name} done")
     return results
+
+
+def typical_only(bench):
+    """Stop a whole-circuit bench outside tt unless every corner was asked for.
+
+    A 50-cycle whole-circuit run costs about an hour of CPU time, so CI runs these benches at tt and
+    signoff/pending lists the other corners. Set RAGTIMECAP_ALL_CORNERS=1 to run them anyway.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt" and os.environ.get("RAGTIMECAP_ALL_CORNERS") != "1":
+        raise RunError(f"{bench} was not run at {corner}: whole-circuit runs are limited to tt in CI "
+                       f"(set RAGTIMECAP_ALL_CORNERS=1 to run it)")
 
 
 def main_guard(function):

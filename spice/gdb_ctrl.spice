@@ -51,13 +51,17 @@ XMPK QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 Xout QB Q VDD VSS gdb_ctrl_inv
 .ends gdb_ctrl_latch
 
-* starved delay stage
-* Matches the ring stage in current and load, so the chain delay follows the ring period.
+* replica delay stage
+* The ring stage's current devices and inverter with four times its load, so five stages give
+* 2.5 T_H and follow the ring over corners. The ring's mode switches are left out.
 .subckt gdb_ctrl_stage IN OUT VBP VBN VDD VSS
-XMPS PS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ PMOS unit from VBP
-XMP OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ NMOS unit from VBN
+XMPS PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ ring's slow source
+XMPF PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.85 l=0.5 ad=1.1165 as=1.1165 pd=8.28 ps=8.28    $ ring's fast source
+XMPI OUT IN PJ VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ ring's inverter
+XMNI OUT IN NJ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNS NJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.4 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ ring's slow source
+XMNF NJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38        $ ring's fast source
+XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4   $ four ring loads, since the mode switches are left out
 .ends gdb_ctrl_stage
 
 .subckt gdb_ctrl CLK OUT1 OUT2 OUT3 QE VBP VBN EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS
@@ -94,17 +98,7 @@ Xt0_1 D3 T1 VBP VBN VDD VSS gdb_ctrl_stage
 Xt0_2 T1 T2 VBP VBN VDD VSS gdb_ctrl_stage
 Xt0_3 T2 T3 VBP VBN VDD VSS gdb_ctrl_stage
 Xt0_4 T3 T4 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_5 T4 T5 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_6 T5 T6 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_7 T6 T7 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_8 T7 T8 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_9 T8 T9 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_10 T9 T10 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_11 T10 T11 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_12 T11 T12 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_13 T12 T13 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_14 T13 T14 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_15 T14 T0B VBP VBN VDD VSS gdb_ctrl_stage
+Xt0_5 T4 T0B VBP VBN VDD VSS gdb_ctrl_stage
 Xt0 T0B T0D VDD VSS gdb_ctrl_inv
 
 * store window of the first and third buffers
