@@ -32,8 +32,8 @@ fix below is in the design. No limit of the specification was eased.
      - serious
      - Loop timing characterised from a block run, noise-free model search, model error budget
        of 0.1 count, and a project row on (4 d1 - d4)/3 of at most 0.2 % FS.
-     - Pending with the model (signoff/pending, key ``model``). Until then the ``trim`` bench
-       searches on transistors and prints the trimmed offset.
+     - Pending with the model (signoff/pending, key ``model``). Until then ``make trim-transistors``
+       searches on transistors at tt and prints the trimmed offset.
    * - 4
      - One store and playback per unit mixes the unit's own T_off (1.3 to 2 % mismatch) into the
        stored-time error.
@@ -46,7 +46,8 @@ fix below is in the design. No limit of the specification was eased.
      - About 1,900 whole-circuit cycles per CI at 10 to 40 CPU-s a cycle overrun the CI time.
      - serious (estimated)
      - A 5-cycle run at 4.5 pF is timed first, with a budget of 5 CPU-s a cycle.
-     - CPU seconds per cycle and CI wall time in the README, with the run that gave them.
+     - CPU seconds per cycle and CI wall time in the README, with the run that gave them. The
+       budget is missed, so CI runs the whole-circuit benches at tt only (signoff/pending).
    * - 6
      - D(0) of 10 gives T_in(0) of 34 ns at tt, below T_g,max + T_Qm,max.
      - minor

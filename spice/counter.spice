@@ -44,10 +44,10 @@ XMPS C SETB S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2
 .subckt counter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS
 
 * delay CLK
-* Every long delay below is set by a weak NMOS into a MIM capacitor. At ss the weak PMOS
-* delays stretched three times more than at ff, the NMOS ones only 1.4 times.
+* Every long delay below is a weak NMOS discharging a MIM capacitor. Delays set by weak PMOS
+* devices grew three times from ff to ss, which the 3 ns to 10 ns window cannot absorb.
 XMPD1 CLKSLOW CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND1 CLKSLOW CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the clear starts at CLK + 4 ns
+XMND1 CLKSLOW CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the clear starts 3.4 ns (ff) to 5.1 ns (ss) after CLK
 XCD1 CLKSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XMPD2 CLKLATE CLKSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2 CLKLATE CLKSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,14 +63,14 @@ XMNC2 CLRN CLREND VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMPC3 CLR CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven clear gates
 XMNC3 CLR CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set the code lines from the clear until 1.2 ns after it
+* set the code lines from the clear until 1.7 ns after it
 XMPSH SETHOLD CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges XCSH fully within the clear
 XMNSH SETHOLD CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, holds the set past the clear
 XCSH SETHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 XMPS SETB SETHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven set gates
 XMNS SETB SETHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* clear the counter from 0.4 ns after the clear of the code lines until the set ends
+* clear the counter from 0.5 ns after the clear of the code lines until the set ends
 XMPRD RSTDELAY CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as MPSH
 XMNRD RSTDELAY CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, leaves the set its window
 XCRD RSTDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

@@ -23,7 +23,47 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
+loads) in ngspice on the sky130A models. They were made by CI run `ci-b694a0c`, `bash .ci/run` on a
+clean clone of commit b694a0c on 2026-12-20, unless the row says otherwise. No figure comes from an
+extracted layout or from the behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C),
+ss (ss_1v62_0c) and ff (ff_1v98_85c).
+
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | no figure | not run | not run | pending: undecided code bits in the capture |
+| ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
+| ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
+| ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
+| offset_trim_range | at least 10 % FS | 14.10 % | 17.37 % | 11.02 % | met |
+| offset_trim_step | 0.25 % FS | 0.117 % | 0.142 % | 0.088 % | met |
+| gain_trim_range | at least 15 % FS | 16.10 % | 16.24 % | 16.10 % | met |
+| gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
+| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
+| power: 5 pF, 40 cycles | 340 uW | 113.4 uW | | | met |
+| startup | 10 cycles | no figure | not run | not run | pending: undecided code bit |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | no figure | | | pending: undecided code bit |
+| tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
+| agreement, sndr, drift, linearity | | | | | pending: no model yet |
+| decimator and flow rows | | | | | pending: no decimator yet |
+
+The whole-circuit runs do count the ring's edges correctly: dropping the few glitched captures, the
+mean codes at tt are 17.46, 22.42, 27.27 and 56.51 at 0, 0.5, 1 and 4 pF, so 0.5 pF sits 0.02 codes
+(0.04 % FS) off the line through 1 and 4 pF. That analysis of the CI run's code streams is not a
+sign-off figure.
+
+### Simulation cost
+
+The first 5-cycle whole-circuit run at 4.5 pF (tt, 549 MOSFETs, 0.2 ns maximum step, hand run
+`five_s02`) cost 131 CPU seconds a cycle, against a budget of 5. The counter was rewritten with 116
+instead of 173 MOSFETs and softer edges, the T_0 chain went from fifteen starved stages to five replica
+stages, runs start from rest under a supply ramp instead of solving an operating point, and the
+tolerances were loosened to reltol 2e-3 with a 0.5 ns maximum step. A cycle then cost 44 CPU seconds at
+0 pF and 72 at 4.5 pF (4-cycle hand runs `dbg_new0` and `dbg_new45`), still far over the budget. CI
+therefore runs the whole-circuit benches at tt only, and `make whole BENCH=... CORNER=...` runs the other
+corners. CI run `ci-b694a0c` took 75 minutes of wall time on 8 cores (4,382 s in the spec check), with helper simulations sharing the
+machine for its first 50 minutes.
+
 
 ## Pins
 

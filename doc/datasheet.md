@@ -1,0 +1,75 @@
+# ragtimecap datasheet
+
+ragtimecap measures the capacitance of a grounded electrode of 0 to 5 pF and gives a 7-bit count every
+cycle of its 1 MHz clock. The electrode, the pin and a trimmable capacitor bank are charged by a
+cascoded PMOS current of about 22 uA from the rising clock edge until a Schmitt trigger trips. That
+input time runs a three-stage current-starved ring oscillator fast, and the rest of the period runs it
+at 1/32 of that speed. A ripple counter counts the ring's rising edges. The ring's phase left at the
+end of a cycle is the quantization residue. Three gated-delay buffers store the last two residues as
+capacitor voltages and play them back as the length of the next cycle's gate, during which the ring is
+frozen, so the count is shaped to second order. The code is a second-order noise-shaped measure of
+the input time, and its mean over many cycles is linear in capacitance.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 85 C |
+| reference current IREF | 20 uA into an NMOS diode |
+| clock | 1 MHz, 50 % duty |
+| electrode | 0 to 5 pF to VSS |
+
+## Timing of a cycle
+
+| event | time after the clock rise |
+|---|---|
+| ring frozen (GATE high), charging starts (TIN high) | about 1 ns |
+| count captured, counter cleared | about 4 to 7 ns |
+| ring released (GATE low) | 10 to 30 ns, set by the stored residues |
+| input time ends (TIN low) | 65 ns at 0 pF to 290 ns at 5 pF (tt, mid codes) |
+| CODE valid | from 30 ns to 3 ns after the next clock rise |
+
+TIN is a latch that the clock sets and the threshold crossing clears. An electrode that never reaches
+the threshold within the high phase (more than about 9 pF, or a short to VSS) keeps the ring fast for
+the whole period, and the counter then holds at 127.
+
+## Trim pins
+
+| pin | effect | step |
+|---|---|---|
+| GAIN[7:0] | charging current, exactly nominal at 128 | 0.15 % of nominal per code (-19.2 % at 0, +19.0 % at 255) |
+| OFS[7:0] | capacitor bank of unit MIM cells on the node | one unit cell per code, about 6 fF at tt |
+
+The trim procedure is in `doc/trim_procedure.md`.
+
+## Results
+
+All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
+loads) in ngspice on the sky130A models. They were made by CI run `ci-b694a0c`, `bash .ci/run` on a
+clean clone of commit b694a0c on 2026-12-20, unless the row says otherwise. No figure comes from an
+extracted layout or from the behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C),
+ss (ss_1v62_0c) and ff (ff_1v98_85c).
+
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | no figure | not run | not run | pending: undecided code bits in the capture |
+| ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
+| ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
+| ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
+| offset_trim_range | at least 10 % FS | 14.10 % | 17.37 % | 11.02 % | met |
+| offset_trim_step | 0.25 % FS | 0.117 % | 0.142 % | 0.088 % | met |
+| gain_trim_range | at least 15 % FS | 16.10 % | 16.24 % | 16.10 % | met |
+| gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
+| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
+| power: 5 pF, 40 cycles | 340 uW | 113.4 uW | | | met |
+| startup | 10 cycles | no figure | not run | not run | pending: undecided code bit |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | no figure | | | pending: undecided code bit |
+| tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
+| agreement, sndr, drift, linearity | | | | | pending: no model yet |
+| decimator and flow rows | | | | | pending: no decimator yet |
+
+The whole-circuit runs do count the ring's edges correctly: dropping the few glitched captures, the
+mean codes at tt are 17.46, 22.42, 27.27 and 56.51 at 0, 0.5, 1 and 4 pF, so 0.5 pF sits 0.02 codes
+(0.04 % FS) off the line through 1 and 4 pF. That analysis of the CI run's code streams is not a
+sign-off figure.
