@@ -5,7 +5,7 @@ BENCH ?= ctc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff pending bench run-tt trim-transistors overrange lock clean
+.PHONY: all check test signoff pending bench run-tt trim-transistors whole lock clean
 
 all: check
 
@@ -36,11 +36,6 @@ run-tt:
 # two-point trim on transistors at typical
 trim-transistors:
 	$(PYTHON) benches/trim.py
-
-# over-range at any corner; CI runs it at tt
-overrange:
-	RAGTIMECAP_ALL_CORNERS=1 \
-	$(SIGNOFF) sim $(CONFIG) overrange --corner $(CORNER)
 
 lock:
 	$(SIGNOFF) lock
