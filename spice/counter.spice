@@ -33,12 +33,27 @@ XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.
 XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends counter_toggle
 
-* Capture bit. CLR empties the code line, then SETB charges it where QB is low. The clear of
-* the counter only turns MPD off, so the set may overlap it.
-.subckt counter_capture QB C CLR SETB VDD VSS
-XMNC C CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage, C holds a 1 for 1 us
-XMPD S QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ charges 10 fF within the set window at ss
-XMPS C SETB S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ next to C so the count never reaches it, long to cut leakage
+* Capture bit, a static latch open while LOAD is high
+* QB is read at an inverter's gates, because a count bit whose clock input is low floats and would
+* share its charge with a pass gate. Pass gates rather than clocked inverters keep every internal
+* node driven by an inverter.
+.subckt counter_capture QB C LOAD LOADB VDD VSS
+XMPD D QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND D QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pass the bit while LOAD is high
+XMNT N LOAD D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT N LOADB D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drive the code line
+XMPM M N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNM M N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPO C M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 10 fF of code line and pin
+XMNO C M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold the bit from the code line while LOAD is low
+XMNF N LOADB C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPF N LOAD C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_capture
 
 .subckt counter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS
@@ -47,37 +62,35 @@ XMPS C SETB S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2
 * Every long delay below is a weak NMOS discharging a MIM capacitor. Delays set by weak PMOS
 * devices grew three times from ff to ss, which the 3 ns to 10 ns window cannot absorb.
 XMPD1 CLKSLOW CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND1 CLKSLOW CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the clear starts 3.4 ns (ff) to 5.1 ns (ss) after CLK
+XMND1 CLKSLOW CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the load starts 3.4 ns (ff) to 5.1 ns (ss) after CLK
 XCD1 CLKSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 XMPD2 CLKLATE CLKSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2 CLKLATE CLKSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD3 CLREND CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND3 CLREND CLKLATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the clear width
-XCD3 CLREND VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMPD3 LOADEND CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND3 LOADEND CLKLATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the load width
+XCD3 LOADEND VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* clear the code lines from CLKLATE until CLREND falls
-XMPC1 CLRB CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC2 CLRB CLREND VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong, ends the clear early on the CLREND ramp
-XMNC1 CLRB CLKLATE CLRN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC2 CLRN CLREND VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPC3 CLR CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven clear gates
-XMNC3 CLR CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* load the capture register from CLKLATE until LOADEND falls
+XMPC1 LOADB CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC2 LOADB LOADEND VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong, ends the load early on the LOADEND ramp
+XMNC1 LOADB CLKLATE LOADN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC2 LOADN LOADEND VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPC3 LOAD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven load gates
+XMNC3 LOAD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set the code lines from the clear until 1.7 ns after it
-XMPSH SETHOLD CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges XCSH fully within the clear
-XMNSH SETHOLD CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, holds the set past the clear
-XCSH SETHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-XMPS SETB SETHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven set gates
-XMNS SETB SETHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold the reset window open for about 2 ns after the load
+XMPRH RSTHOLD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges XCRH fully within the load
+XMNRH RSTHOLD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the reset width
+XCRH RSTHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2   $ about 2 ns of reset, so every toggle stage settles before it ends
+XMPRB RSTHOLDB RSTHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNRB RSTHOLDB RSTHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* clear the counter from 0.5 ns after the clear of the code lines until the set ends
-XMPRD RSTDELAY CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as MPSH
-XMNRD RSTDELAY CLRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, leaves the set its window
-XCRD RSTDELAY VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-XMPR1 RSTP RSTDELAY VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives seven reset gates
-XMPR2 RST SETB RSTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as MPR1
-XMNR1 RST RSTDELAY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNR2 RST SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clear the counter once the load has ended
+* LOAD itself gates the reset, so the count cannot change before the register has closed.
+XMPR1 RSTP LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives seven reset gates
+XMPR2 RST RSTHOLDB RSTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as MPR1
+XMNR1 RST LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR2 RST RSTHOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * count rising RO edges
 * X of bit k is high only while bits k and k-1 are both 1, so X2, X4 and X6 are all high at
@@ -94,11 +107,11 @@ XT5 QB4 QB5 X5 RST VDD VDD VSS counter_toggle
 XT6 QB5 QB6 X6 RST VDD VDD VSS counter_toggle
 
 * capture the count
-XQ0 QB0 C0 CLR SETB VDD VSS counter_capture
-XQ1 QB1 C1 CLR SETB VDD VSS counter_capture
-XQ2 QB2 C2 CLR SETB VDD VSS counter_capture
-XQ3 QB3 C3 CLR SETB VDD VSS counter_capture
-XQ4 QB4 C4 CLR SETB VDD VSS counter_capture
-XQ5 QB5 C5 CLR SETB VDD VSS counter_capture
-XQ6 QB6 C6 CLR SETB VDD VSS counter_capture
+XQ0 QB0 C0 LOAD LOADB VDD VSS counter_capture
+XQ1 QB1 C1 LOAD LOADB VDD VSS counter_capture
+XQ2 QB2 C2 LOAD LOADB VDD VSS counter_capture
+XQ3 QB3 C3 LOAD LOADB VDD VSS counter_capture
+XQ4 QB4 C4 LOAD LOADB VDD VSS counter_capture
+XQ5 QB5 C5 LOAD LOADB VDD VSS counter_capture
+XQ6 QB6 C6 LOAD LOADB VDD VSS counter_capture
 .ends counter
