@@ -1,6 +1,7 @@
 """Code-stream measurements of the ragtimecap core."""
 
 import math
+import re
 
 BITS = 7
 # Full scale spans 0 to 5 pF. The nominal line through the targets A1 = D(1 pF) and A4 = D(4 pF)
@@ -156,3 +157,22 @@ def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=T
     tin1_wanted = tin1_ns + (a1 - d1) / slope
     offset = 128 + (tin1_wanted - tin1_scaled) / (offset_ns_per_code / current_ratio)
     return gain_code, min(255, max(0, round(offset)))
+
+
+
+COST_LINES = {"analysis time": r"Total analysis time \(seconds\)", "time points": r"Transient timepoints",
+              "Newton iterations": r"Transient iterations"}
+
+
+def simulation_cost(log_text):
+    """Analysis seconds, time points and Newton iterations that ngspice's rusage printed for a transient."""
+    figures = []
+    for what, label in COST_LINES.items():
+        match = re.search(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log_text)
+        if not match:
+            raise MeasureError(f"the log has no {what}")
+        figures.append(_finite(match[1], what))
+    seconds, points, iterations = figures
+    if seconds <= 0 or points <= 0 or iterations < points:
+        raise MeasureError(f"implausible cost: {seconds} s, {points} points, {iterations} iterations")
+    return seconds, int(points), int(iterations)

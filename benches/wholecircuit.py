@@ -120,6 +120,7 @@ def deck(setup, name, cx_pf, cycles, gain=128, offset=128, ramp_us=START_RAMP_US
     last_edge_us = FIRST_EDGE_US + PERIOD_US * (cycles - 1)
     lines += [f".options interp {TOLERANCES}", ".control", "save " + " ".join(f"v(c{bit})" for bit in range(7)) + " v(xdut.tin) v(clk)",
               f"tran {MAX_STEP_NS}n {stop_us:.4f}u uic",
+              "rusage time tranpoints traniter",
               f"wrdata codes.txt " + " ".join(f"v(c{bit})" for bit in range(7)),
               f"meas tran clkrise when v(clk)={vdd / 2} rise=1 td={last_edge_us - 0.1:.4f}u",
               f"meas tran tinfall when v(xdut.tin)={vdd / 2} fall=1 td={last_edge_us - 0.1:.4f}u",
@@ -144,6 +145,10 @@ def run(setup, name, text, cycles, need_tin=True):
                 if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|aborted", line)]
     if done.returncode != 0 or problems:
         raise RunError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(problems[:2])}; see {folder}/ngspice.log")
+    seconds, points, iterations = measure.simulation_cost(done.stdout)
+    simulated_us = sample_times_us(cycles)[-1]
+    log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {points} time points, "
+        f"{iterations / points:.1f} Newton iterations a point")
     table = measure.read_table((folder / "codes.txt").read_text(), 2 * measure.BITS)
     codes = measure.sample_codes(table, [t * 1e-6 for t in sample_times_us(cycles)], setup.vdd)
     tin_ns = None

@@ -143,3 +143,24 @@ def test_trim_codes_clip_and_reject():
         measure.trim_codes(40.0, 10.0, 100.0, 250.0, 0.01, 1.0)
     with pytest.raises(measure.MeasureError):
         measure.trim_codes(10.0, 40.0, 100.0, 250.0, -0.01, 1.0)
+
+
+# simulation cost from the ngspice log
+COST_LOG = """No. of Data Rows : 21600
+Total analysis time (seconds) = 502.25
+
+Transient iterations = 412345
+
+Transient timepoints = 61234
+"""
+
+
+def test_cost_known_answer():
+    assert measure.simulation_cost(COST_LOG) == (pytest.approx(502.25), 61234, 412345)
+
+
+@pytest.mark.parametrize("text", ["", COST_LOG.replace("Transient timepoints", "Transient points"),
+                                  COST_LOG.replace("502.25", "x"), COST_LOG.replace("412345", "12")])
+def test_cost_missing_or_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.simulation_cost(text)
