@@ -75,3 +75,25 @@ The reviewers found the loop equation, the noise transfer -z (1 - z^-1)^2 (1 + z
 cancellation of T_0 in the gate time, the gate time range and the power estimate sound. They did
 not check hold droop at ff 85 C, ripple settling at ss against the capture at CLK + 4 ns, or
 in-band flicker noise.
+
+A later review ran the first landed circuit at the locked corners by hand. Its findings R1 to R3 and R5 to
+R7 and the second review of the plan (P1 to P5) are not yet built and stand in ``signoff/pending``. The
+finding fixed so far is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R4
+     - The captured code lines are dynamic. At tt a line that should read 1 was set only to 0.79 of the
+       supply, and lines sat at -0.24 V and 1.98 V after the capture.
+     - serious
+     - A static latch per bit loads the count during a load pulse and drives its code line. The counter
+       reset follows the load and is gated by it.
+     - ``function``, ``startup`` and ``overrange`` benches, which stop on any code bit between 20 % and 80 %
+       of the supply. The window rows at every corner come with the loop work (``signoff/pending``).

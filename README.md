@@ -24,14 +24,20 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 ## Results
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
-loads) in ngspice on the sky130A models. They were made by CI run `ci-b694a0c`, `bash .ci/run` on a
-clean clone of commit b694a0c on 2026-12-20, unless the row says otherwise. No figure comes from an
-extracted layout or from the behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C),
-ss (ss_1v62_0c) and ff (ff_1v98_85c).
+loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
+behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
+(ff_1v98_85c). Two runs made them:
+
+- `ci-b694a0c`: `bash .ci/run` on a clean clone of commit b694a0c, for the ctc, trim_range and gdb
+  benches, whose blocks have not changed since.
+- `sim-static-capture`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for function, startup,
+  overrange and power on 2026-12-21, with the static capture register of commit "Capture the count in a
+  static register".
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | no figure | not run | not run | pending: undecided code bits in the capture |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 7.68 % | not run | not run | pending: simulated latch flips |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.15 % | not run | not run | met at tt |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -40,17 +46,21 @@ ss (ss_1v62_0c) and ff (ff_1v98_85c).
 | gain_trim_range | at least 15 % FS | 16.10 % | 16.24 % | 16.10 % | met |
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
 | gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
-| power: 5 pF, 40 cycles | 340 uW | 113.4 uW | | | met |
-| startup | 10 cycles | no figure | not run | not run | pending: undecided code bit |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | no figure | | | pending: undecided code bit |
+| power: 5 pF, 40 cycles | 340 uW | 113.9 uW | | | met |
+| startup | 10 cycles | no figure | not run | not run | pending: simulated latch flips |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | no figure | | | pending: simulated latch flips |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The whole-circuit runs do count the ring's edges correctly: dropping the few glitched captures, the
-mean codes at tt are 17.46, 22.42, 27.27 and 56.51 at 0, 0.5, 1 and 4 pF, so 0.5 pF sits 0.02 codes
-(0.04 % FS) off the line through 1 and 4 pF. That analysis of the CI run's code streams is not a
-sign-off figure.
+The code lines are now static, so no code bit is left undecided, but a few codes in every whole-circuit
+run are still wrong. A rerun of the 0.5 pF deck with the counter saved showed that the counter counts every
+ring edge and that closed capture latches change state within one 0.5 ns time step of the simulation. With
+chgtol 1e-16 and trtol 1 the same deck captured every count, at twice the cost of a cycle
+(`doc/failures/counter-capture-glitches.md`). Dropping the codes more than 5 away from each run's median
+(3, 1, 6 and 9 of 40 at 0.5, 1, 4 and 4.5 pF) leaves means of 17.45, 22.30, 27.26, 56.41 and 61.07 at 0,
+0.5, 1, 4 and 4.5 pF, so 0.5 and 4.5 pF sit 0.2 % and 0.4 % FS below the line through 1 and 4 pF. That
+analysis of the `sim-static-capture` code streams is not a sign-off figure.
 
 ### Simulation cost
 
@@ -61,9 +71,13 @@ stages, runs start from rest under a supply ramp instead of solving an operating
 tolerances were loosened to reltol 2e-3 with a 0.5 ns maximum step. A cycle then cost 44 CPU seconds at
 0 pF and 72 at 4.5 pF (4-cycle hand runs `dbg_new0` and `dbg_new45`), still far over the budget. CI
 therefore runs the whole-circuit benches at tt only, and `make whole BENCH=... CORNER=...` runs the other
-corners. CI run `ci-b694a0c` took 75 minutes of wall time on 8 cores (4,382 s in the spec check), with helper simulations sharing the
-machine for its first 50 minutes.
+corners. CI run `ci-b694a0c` took 75 minutes of wall time on 8 cores (4,382 s in the spec check), with
+helper simulations sharing the machine for its first 50 minutes.
 
+The static capture register takes the counter from 116 to 163 MOSFETs. Hand runs of the `sim-static-capture` decks,
+with eight runs sharing eight cores, took 48 s of ngspice analysis time a cycle at 0.5 pF (22 cycles, run
+`e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). Every whole-circuit run now logs its analysis time, time
+points and Newton iterations a point.
 
 ## Pins
 
