@@ -159,7 +159,6 @@ def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=T
     return gain_code, min(255, max(0, round(offset)))
 
 
-
 COST_LINES = {"analysis time": r"Total analysis time \(seconds\)", "time points": r"Transient timepoints",
               "Newton iterations": r"Transient iterations"}
 

@@ -26,13 +26,9 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). Two runs made them:
-
-- `ci-b694a0c`: `bash .ci/run` on a clean clone of commit b694a0c, for the ctc, trim_range and gdb
-  benches, whose blocks have not changed since.
-- `sim-static-capture`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for function, startup,
-  overrange and power on 2026-12-21, with the static capture register of commit "Capture the count in a
-  static register".
+(ff_1v98_85c). They were made by CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit
+25dd7c2 on 2026-12-21. The function, startup, overrange and power figures at tt repeat those of the
+`signoff sim` runs at tt that the same circuit gave before that commit (`sim-static-capture`).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -60,7 +56,7 @@ chgtol 1e-16 and trtol 1 the same deck captured every count, at twice the cost o
 (`doc/failures/counter-capture-glitches.md`). Dropping the codes more than 5 away from each run's median
 (3, 1, 6 and 9 of 40 at 0.5, 1, 4 and 4.5 pF) leaves means of 17.45, 22.30, 27.26, 56.41 and 61.07 at 0,
 0.5, 1, 4 and 4.5 pF, so 0.5 and 4.5 pF sit 0.2 % and 0.4 % FS below the line through 1 and 4 pF. That
-analysis of the `sim-static-capture` code streams is not a sign-off figure.
+analysis of the `ci-25dd7c2` code streams is not a sign-off figure.
 
 ### Simulation cost
 
@@ -74,10 +70,13 @@ therefore runs the whole-circuit benches at tt only, and `make whole BENCH=... C
 corners. CI run `ci-b694a0c` took 75 minutes of wall time on 8 cores (4,382 s in the spec check), with
 helper simulations sharing the machine for its first 50 minutes.
 
-The static capture register takes the counter from 116 to 163 MOSFETs. Hand runs of the `sim-static-capture` decks,
-with eight runs sharing eight cores, took 48 s of ngspice analysis time a cycle at 0.5 pF (22 cycles, run
-`e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). Every whole-circuit run now logs its analysis time, time
-points and Newton iterations a point.
+The static capture register takes the counter from 116 to 163 MOSFETs. Every whole-circuit run now logs its
+ngspice analysis time, time points and Newton iterations a point. In CI run `ci-25dd7c2`, with ten whole-circuit
+runs sharing eight cores, a 1 us cycle took 64, 67 and 71 s at 0, 0.5 and 1 pF, 93 and 95 s at 4 and 4.5 pF
+(about 2,200 time points a cycle, 4.6 to 7.6 Newton iterations a point), 108 s in the 4.5 pF start-up runs and
+133 s in the over-range runs. Hand runs of the same decks with eight runs sharing eight cores took 48 s a cycle
+at 0.5 pF (22 cycles, run `e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). CI run `ci-25dd7c2` took 81 minutes
+of wall time on 8 cores with nothing else running (4,824 s in the spec check), and its verdict was SIGNOFF OPEN.
 
 ## Pins
 

@@ -49,13 +49,9 @@ The trim procedure is in `doc/trim_procedure.md`.
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). Two runs made them:
-
-- `ci-b694a0c`: `bash .ci/run` on a clean clone of commit b694a0c, for the ctc, trim_range and gdb
-  benches, whose blocks have not changed since.
-- `sim-static-capture`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for function, startup,
-  overrange and power on 2026-12-21, with the static capture register of commit "Capture the count in a
-  static register".
+(ff_1v98_85c). They were made by CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit
+25dd7c2 on 2026-12-21. The function, startup, overrange and power figures at tt repeat those of the
+`signoff sim` runs at tt that the same circuit gave before that commit (`sim-static-capture`).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -83,4 +79,4 @@ chgtol 1e-16 and trtol 1 the same deck captured every count, at twice the cost o
 (`doc/failures/counter-capture-glitches.md`). Dropping the codes more than 5 away from each run's median
 (3, 1, 6 and 9 of 40 at 0.5, 1, 4 and 4.5 pF) leaves means of 17.45, 22.30, 27.26, 56.41 and 61.07 at 0,
 0.5, 1, 4 and 4.5 pF, so 0.5 and 4.5 pF sit 0.2 % and 0.4 % FS below the line through 1 and 4 pF. That
-analysis of the `sim-static-capture` code streams is not a sign-off figure.
+analysis of the `ci-25dd7c2` code streams is not a sign-off figure.
