@@ -50,8 +50,9 @@ All figures come from the schematic (hand-written SPICE with junction areas and 
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
 (ff_1v98_85c). They were made by CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit
-25dd7c2 on 2026-12-21. The function, startup, overrange and power figures at tt repeat those of the
-`signoff sim` runs at tt that the same circuit gave before that commit (`sim-static-capture`).
+25dd7c2 on 2026-12-21. Its function code streams, 10 pF over-range codes, power figure and start-up
+failure at tt repeat those of the `signoff sim` runs at tt that the same circuit gave before that commit
+(`sim-static-capture`).
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|

@@ -25,7 +25,7 @@ and the code:
 
 The counter's state before each load equals the edge count in every cycle of e05. The wrong codes come from
 closed capture latches that change state within one 0.5 ns time step while the counter toggles, with code
-lines that jump from 1.8 V to 0 V before any input has moved. That is the simulator, not the circuit: the
+lines that jump from one rail to the other before any input has moved. That is the simulator, not the circuit: the
 latch nodes hold far less charge than chgtol at the default trtol of 7, so truncation error never checks them,
 and the Newton solution of a step can land on the latch's other state. With chgtol 1e-16 and trtol 1 the same
 deck captures every count, at twice the cost of a cycle. The whole-circuit settings therefore have to change
