@@ -48,7 +48,7 @@ CL6 C6 0 10f
 * average over 40 cycles after 5 settling cycles
 * The run starts from rest with uic under a supply ramp, because the operating point takes
 * minutes on the frozen ring and dynamic nodes.
-.options interp reltol=2e-3 abstol=1e-10 chgtol=1e-14
+.options interp reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4
 .save i(VDD)
 .tran 0.5n 45.6u uic
 .meas tran supply_current avg i(VDD) from=5.5u to=45.5u

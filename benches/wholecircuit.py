@@ -16,8 +16,10 @@ PERIOD_US = 1.0
 SAMPLE_DELAY_US = 0.25
 MAX_STEP_NS = 0.5
 START_RAMP_US = 0.3
-# Loose enough to keep a cycle affordable. The 4.5 pF input time moved by 0.3 ns against the defaults.
-TOLERANCES = "reltol=2e-3 abstol=1e-10 chgtol=1e-14"
+# A charge tolerance of 1e-15 C lets truncation error limit the step on the ring's capacitors; at the
+# default 1e-14 C it never did, and closed capture latches flipped within an unchecked 0.5 ns step
+# (doc/failures/counter-capture-glitches.md). vntol 1e-4 V stops Newton from chasing microvolts.
+TOLERANCES = "reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4"
 HAND_CORNERS = {"tt": (1.8, 27)}
 
 

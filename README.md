@@ -26,15 +26,16 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). They were made by CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit
-25dd7c2 on 2026-12-21. Its function code streams, 10 pF over-range codes, power figure and start-up
-failure at tt repeat those of the `signoff sim` runs at tt that the same circuit gave before that commit
-(`sim-static-capture`).
+(ff_1v98_85c). The function, offset_untrimmed, power, startup and over-range figures at tt come from
+`sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four benches, started
+together on 2026-12-21 with the whole-circuit settings of `benches/wholecircuit.py` (chgtol 1e-15, vntol 1e-4).
+The block figures come from CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit 25dd7c2 on
+2026-12-21; those benches have not changed since.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 7.68 % | not run | not run | pending: simulated latch flips |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.15 % | not run | not run | met at tt |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 1.65 % | not run | not run | met at tt; ss and ff pending (not run in CI) |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.30 % | not run | not run | met at tt |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -44,20 +45,24 @@ failure at tt repeat those of the `signoff sim` runs at tt that the same circuit
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
 | gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
 | power: 5 pF, 40 cycles | 340 uW | 113.9 uW | | | met |
-| startup | 10 cycles | no figure | not run | not run | pending: simulated latch flips |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | no figure | | | pending: simulated latch flips |
+| startup | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending (not run in CI) |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 87 shorted, 0 cycles | | | 10 pF and recovery met; short pending: a simulated latch flip |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The code lines are now static, so no code bit is left undecided, but a few codes in every whole-circuit
-run are still wrong. A rerun of the 0.5 pF deck with the counter saved showed that the counter counts every
-ring edge and that closed capture latches change state within one 0.5 ns time step of the simulation. With
-chgtol 1e-16 and trtol 1 the same deck captured every count, at twice the cost of a cycle
-(`doc/failures/counter-capture-glitches.md`). Dropping the codes more than 5 away from each run's median
-(3, 1, 6 and 9 of 40 at 0.5, 1, 4 and 4.5 pF) leaves means of 17.45, 22.30, 27.26, 56.41 and 61.07 at 0,
-0.5, 1, 4 and 4.5 pF, so 0.5 and 4.5 pF sit 0.2 % and 0.4 % FS below the line through 1 and 4 pF. That
-analysis of the `ci-25dd7c2` code streams is not a sign-off figure.
+The code lines are static, so no code bit is left undecided. With the earlier whole-circuit settings (chgtol
+1e-14) closed capture latches changed state within one unchecked 0.5 ns time step of the simulation in a few
+cycles of every run, although the counter counted every ring edge, and function_tt read 7.68 % FS in CI run
+`ci-25dd7c2`. chgtol 1e-15 puts the ring's capacitors under truncation-error control, so the steps shorten
+at every ring edge, where the counter and the latches switch. Flips are now rarer but not gone: in
+`sim-chgtol-1e-15`, 5 of 250 function codes stand outside their run's spread (30 among 21 to 24 at 0.5 pF in
+a settling cycle, 31 among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4.5 pF),
+and one of the nine held codes with the electrode shorted reads 87; they read like flipped capture bits.
+Their means are 17.375, 22.325, 27.350, 56.625 and 60.700 at 0, 0.5, 1, 4 and 4.5 pF. Dropping the three
+codes more than 5 from their run's median leaves 56.684 at 4 pF and 61.487 at 4.5 pF and a tracking of
+0.28 % FS; that analysis is not a sign-off figure (`doc/failures/counter-capture-glitches.md`). A1 and A4
+stay at their provisional values until a run without flips sets them.
 
 ### Simulation cost
 
@@ -78,6 +83,18 @@ runs sharing eight cores, a 1 us cycle took 64, 67 and 71 s at 0, 0.5 and 1 pF, 
 133 s in the over-range runs. Hand runs of the same decks with eight runs sharing eight cores took 48 s a cycle
 at 0.5 pF (22 cycles, run `e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). CI run `ci-25dd7c2` took 81 minutes
 of wall time on 8 cores with nothing else running (4,824 s in the spec check), and its verdict was SIGNOFF OPEN.
+
+The whole-circuit settings are now reltol 2e-3, abstol 1e-10, chgtol 1e-15 and vntol 1e-4 with a 0.5 ns
+maximum step. In `sim-chgtol-1e-15`, with ten whole-circuit runs sharing eight cores, a 1 us cycle took 56.7,
+60.7 and 63.6 s at 0, 0.5 and 1 pF, 82.7 and 85.4 s at 4 and 4.5 pF (2,400 to 3,100 time points a cycle, 3.7
+to 5.4 Newton iterations a point), 101 to 104 s in the start-up runs and 125 s in the over-range runs: 4 to 11
+% less than with chgtol 1e-14 in `ci-25dd7c2`, with more time points and fewer iterations a point. In 5-cycle
+hand runs at 4.5 pF, six sharing eight cores, chgtol 1e-16 with trtol 1 cost 193 s a cycle, three times as
+much (runs e1 and e2 in `doc/failures/counter-capture-glitches.md`). A fast-running ring with its Schmitt
+trigger, simulated alone, takes 9.6 Newton iterations a point, and 4.9 with the trigger's two feedback devices
+removed (a diagnostic run, not the design), so the Schmitt trigger is where the next cut in cost lies. The
+cost is still about seven times the 12 CPU-s a cycle at 4.5 pF that every whole-circuit bench at every corner
+in CI would need.
 
 ## Pins
 

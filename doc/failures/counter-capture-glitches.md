@@ -25,9 +25,36 @@ and the code:
 
 The counter's state before each load equals the edge count in every cycle of e05. The wrong codes come from
 closed capture latches that change state within one 0.5 ns time step while the counter toggles, with code
-lines that jump from one rail to the other before any input has moved. That is the simulator, not the circuit: the
-latch nodes hold far less charge than chgtol at the default trtol of 7, so truncation error never checks them,
-and the Newton solution of a step can land on the latch's other state. With chgtol 1e-16 and trtol 1 the same
-deck captures every count, at twice the cost of a cycle. The whole-circuit settings therefore have to change
-together with the work that cuts the cost of a cycle, and the function, startup and overrange rows stay
-pending until then. The analysis times above come from ngspice's rusage with eight runs sharing eight cores.
+lines that jump from one rail to the other before any input has moved. That is the simulator, not the circuit:
+with chgtol 1e-14 C and the default trtol of 7, truncation error checks no node that holds less than about
+70 fC, which includes every latch and ring node, so a step is accepted whatever its Newton solution did there.
+
+Fix: the whole-circuit settings are now reltol 2e-3, abstol 1e-10, chgtol 1e-15 and vntol 1e-4 with the
+0.5 ns maximum step (`benches/wholecircuit.py`, and `benches/power.sp`). chgtol 1e-15 brings the ring's 8 fF
+capacitors under truncation-error control, so the steps shorten around every ring edge, when the counter and
+the latches switch. Hand runs at 4.5 pF and tt, six at a time on eight cores, compared the settings (codes
+after the first cycle, which starts from rest):
+
+| run | settings | cycles | wrong codes | analysis time |
+|---|---|---|---|---|
+| e1 | bench settings before the fix | 5 | 125 among 60 to 62 | 66 s a cycle |
+| e2 | chgtol 1e-16, trtol 1 | 5 | none | 193 s a cycle |
+| e3 | chgtol 1e-16, trtol 1, 10 ns maximum step | 5 | none | 190 s a cycle |
+| e4 | chgtol 1e-15, 10 ns maximum step | 5 | 0, 56 and 2 among 59 | 68 s a cycle |
+| c2 | chgtol 1e-16 | 12 | none | 77 s a cycle |
+| c4 | chgtol 1e-16, vntol 1e-4, 2 ns maximum step | 12 | 52 and 1 among 61 to 63 | 69 s a cycle |
+| c5 | chgtol 1e-15, vntol 1e-4 (the new settings) | 12 | none | 61 s a cycle |
+
+Longer steps than 0.5 ns lose codes even where the ring is under error control (e4, c4). In 3-cycle runs at
+4.5 pF, vntol 1e-4 cut the Newton iterations a point from 8.2 to 7.7 and moved T_in by 0.4 ns (v0, v1); raising
+the iteration limit itl4 to 40 changed nothing (v2). The analysis times come from ngspice's rusage.
+
+The new settings do not remove every flip. In the `signoff sim` runs at tt with them (`sim-chgtol-1e-15`:
+function, startup, overrange and power, ten runs sharing eight cores), 5 of 250 function codes and 1 of 64
+over-range codes still stand outside their run's spread: 30 among 21 to 24 at 0.5 pF (a settling cycle), 31
+among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4.5 pF, and 87 among the 127s
+of the shorted electrode. Before, 19 of the 160 averaged codes at 0.5, 1, 4 and 4.5 pF were more than 5 from
+their run's median; now 3 are. function_tt reads 1.65 % FS against its 2 % limit with them in, and 0.28 % FS
+with the three dropped (analysis only). The start-up runs now settle in 2 cycles and the 10 pF over-range run
+holds 127 in every cycle. The remaining flips stay open with the simulation settings (`signoff/pending`, key
+sim_settings).
