@@ -26,11 +26,12 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). The function, offset_untrimmed, power, startup and over-range figures at tt come from
-`sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four benches, started
-together on 2026-12-21 with the whole-circuit settings of `benches/wholecircuit.py` (chgtol 1e-15, vntol 1e-4).
-The block figures come from CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit 25dd7c2 on
-2026-12-21; those benches have not changed since.
+(ff_1v98_85c). They were made by CI run `ci-264c4d0`, `bash .ci/run` with an empty HOME on a clean clone
+of commit 264c4d0 on 2026-12-21 (exit 0, SIGNOFF OPEN, 68 minutes of wall time on 8 cores beside three low-priority hand runs, 4,084 s in the
+spec check). Its function, start-up and over-range code streams and its power figure at tt are identical
+to those of `sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four
+benches, run together before that commit with the same files. The block rows (ctc, trim_range, gdb)
+repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
@@ -85,16 +86,16 @@ at 0.5 pF (22 cycles, run `e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). CI ru
 of wall time on 8 cores with nothing else running (4,824 s in the spec check), and its verdict was SIGNOFF OPEN.
 
 The whole-circuit settings are now reltol 2e-3, abstol 1e-10, chgtol 1e-15 and vntol 1e-4 with a 0.5 ns
-maximum step. In `sim-chgtol-1e-15`, with ten whole-circuit runs sharing eight cores, a 1 us cycle took 56.7,
-60.7 and 63.6 s at 0, 0.5 and 1 pF, 82.7 and 85.4 s at 4 and 4.5 pF (2,400 to 3,100 time points a cycle, 3.7
-to 5.4 Newton iterations a point), 101 to 104 s in the start-up runs and 125 s in the over-range runs: 4 to 11
-% less than with chgtol 1e-14 in `ci-25dd7c2`, with more time points and fewer iterations a point. In 5-cycle
-hand runs at 4.5 pF, six sharing eight cores, chgtol 1e-16 with trtol 1 cost 193 s a cycle, three times as
-much (runs e1 and e2 in `doc/failures/counter-capture-glitches.md`). A fast-running ring with its Schmitt
-trigger, simulated alone, takes 9.6 Newton iterations a point, and 4.9 with the trigger's two feedback devices
-removed (a diagnostic run, not the design), so the Schmitt trigger is where the next cut in cost lies. The
-cost is still about seven times the 12 CPU-s a cycle at 4.5 pF that every whole-circuit bench at every corner
-in CI would need.
+maximum step. In CI run `ci-264c4d0`, with ten whole-circuit runs sharing eight cores, a 1 us cycle took 53.2,
+57.4 and 60.7 s at 0, 0.5 and 1 pF, 77.5 and 80.3 s at 4 and 4.5 pF (2,400 to 3,100 time points a cycle, 3.7
+to 5.4 Newton iterations a point), 99 and 100 s in the start-up runs and 117 s in the over-range runs: 8 to
+17 % less than with chgtol 1e-14 in `ci-25dd7c2`, with more time points and fewer iterations a point, and the
+CI run took 68 instead of 81 minutes. In 5-cycle hand runs at 4.5 pF, six sharing eight cores, chgtol 1e-16
+with trtol 1 cost 193 s a cycle, three times as much (runs e1 and e2 in
+`doc/failures/counter-capture-glitches.md`). A fast-running ring with its Schmitt trigger, simulated alone,
+takes 9.6 Newton iterations a point, and 4.9 with the trigger's two feedback devices removed (a diagnostic
+run, not the design), so the Schmitt trigger is where the next cut in cost lies. The cost is still about seven
+times the 12 CPU-s a cycle at 4.5 pF that every whole-circuit bench at every corner in CI would need.
 
 ## Pins
 

@@ -49,11 +49,12 @@ The trim procedure is in `doc/trim_procedure.md`.
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). The function, offset_untrimmed, power, startup and over-range figures at tt come from
-`sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four benches, started
-together on 2026-12-21 with the whole-circuit settings of `benches/wholecircuit.py` (chgtol 1e-15, vntol 1e-4).
-The block figures come from CI run `ci-25dd7c2`, `bash .ci/run` on a clean clone of commit 25dd7c2 on
-2026-12-21; those benches have not changed since.
+(ff_1v98_85c). They were made by CI run `ci-264c4d0`, `bash .ci/run` with an empty HOME on a clean clone
+of commit 264c4d0 on 2026-12-21 (exit 0, SIGNOFF OPEN, 68 minutes of wall time on 8 cores beside three low-priority hand runs, 4,084 s in the
+spec check). Its function, start-up and over-range code streams and its power figure at tt are identical
+to those of `sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four
+benches, run together before that commit with the same files. The block rows (ctc, trim_range, gdb)
+repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
