@@ -97,3 +97,11 @@ finding fixed so far is below.
        reset follows the load and is gated by it.
      - ``function``, ``startup`` and ``overrange`` benches, which stop on any code bit between 20 % and 80 %
        of the supply. The window rows at every corner come with the loop work (``signoff/pending``).
+
+R4 is fixed only in part. With the static register, CI run ``ci-264c4d0`` still shows four wrong codes
+in the averaged function cycles and one in the shorted over-range run. Reruns with the counter saved trace
+three of the four looked at to closed latches that flip in the one simulation step in which the load ends
+and the counter reset starts one NOR delay later, and one to a ring edge that completes after the freeze
+and ripples into the open load. The order of the frozen window that P4 asks for (ripple settled, capture,
+then reset, with about 1 ns between load end and reset start) is not built yet (``signoff/pending``, key
+capture_order; ``doc/failures/counter-capture-glitches.md``).

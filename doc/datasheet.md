@@ -82,8 +82,12 @@ cycles of every run, although the counter counted every ring edge, and function_
 at every ring edge, where the counter and the latches switch. Flips are now rarer but not gone: in
 `sim-chgtol-1e-15`, 5 of 250 function codes stand outside their run's spread (30 among 21 to 24 at 0.5 pF in
 a settling cycle, 31 among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4.5 pF),
-and one of the nine held codes with the electrode shorted reads 87; they read like flipped capture bits.
-Their means are 17.375, 22.325, 27.350, 56.625 and 60.700 at 0, 0.5, 1, 4 and 4.5 pF. Dropping the three
-codes more than 5 from their run's median leaves 56.684 at 4 pF and 61.487 at 4.5 pF and a tracking of
+and one of the nine held codes with the electrode shorted reads 87. Reruns with the counter saved show two
+causes: in three of the four cases looked at, closed capture latches flip in the one time step in which the
+load ends and the counter reset starts, one NOR delay later; in the fourth, a ring edge that completes after
+the freeze ripples through the counter while the load is open. Both point to the order of the frozen window
+(about 1 ns between load end and reset start, and the load after the ripple has settled), which is not built
+yet. The run means are 17.375, 22.325, 27.350, 56.625 and 60.700 at 0, 0.5, 1, 4 and 4.5 pF. Dropping the
+three codes more than 5 from their run's median leaves 56.684 at 4 pF and 61.487 at 4.5 pF and a tracking of
 0.28 % FS; that analysis is not a sign-off figure (`doc/failures/counter-capture-glitches.md`). A1 and A4
 stay at their provisional values until a run without flips sets them.

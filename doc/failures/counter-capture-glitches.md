@@ -56,5 +56,22 @@ among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4
 of the shorted electrode. Before, 19 of the 160 averaged codes at 0.5, 1, 4 and 4.5 pF were more than 5 from
 their run's median; now 3 are. function_tt reads 1.65 % FS against its 2 % limit with them in, and 0.28 % FS
 with the three dropped (analysis only). The start-up runs now settle in 2 cycles and the 10 pF over-range run
-holds 127 in every cycle. The remaining flips stay open with the simulation settings (`signoff/pending`, key
-sim_settings).
+holds 127 in every cycle. The remaining flips stay open (`signoff/pending`, keys sim_settings and
+capture_order).
+
+Where the remaining flips happen: the CI decks of 4 and 4.5 pF and of the shorted electrode were run again by
+hand with the counter bits, LOAD, RST and three latch nodes saved (runs diag/cx_4p and diag/cx_4p5p on the 0.5
+ns output grid, and diag/short6b, the short deck stopped at 6.8 us, on its own time points). They gave the
+same wrong codes, since the runs are deterministic, and show two causes. First, three of the four wrong codes
+looked at (the 29th at 4.5 pF, the 27th at 4 pF and the 5th with the electrode shorted) change while LOAD
+falls and RST rises. RST follows LOAD by one NOR delay, and truncation error shortens the step across neither
+edge: in each of the seven loads of diag/short6b, LOAD falls below half the supply and RST passes 1.0 to 1.5 V
+within one time step of 175 to 500 ps, and the flip comes in a 500 ps step. The closed latches then settle
+either way (bits 3 and 5 fell to 0 with the short, bits 0 and 2 rose to 1 at 4 pF). A gap of about 1 ns
+between the end of the load and the start of the counter reset would keep the two events in separate steps and
+give the register a hold margin that does not rest on one gate delay. Second, for the 19th code at 4 pF (48
+for 55) RO rose 1.3 ns after GATE had reached the supply, the counter's ripple from that edge ran from 3.5 to
+5 ns after the clock edge, and the load, open from 3.5 ns, caught it half done. That is the order that the
+review asks for in the frozen window (ripple settled, then capture, then reset): an edge that completes after
+the freeze must ripple through before the load starts. Neither fix is built yet (`signoff/pending`, key
+capture_order).
