@@ -45,7 +45,8 @@ after the first cycle, which starts from rest):
 | c4 | chgtol 1e-16, vntol 1e-4, 2 ns maximum step | 12 | 52 and 1 among 61 to 63 | 69 s a cycle |
 | c5 | chgtol 1e-15, vntol 1e-4 (the new settings) | 12 | none | 61 s a cycle |
 
-Longer steps than 0.5 ns lose codes even where the ring is under error control (e4, c4). In 3-cycle runs at
+At the default trtol of 7, steps longer than 0.5 ns lose codes even with chgtol 1e-15 or 1e-16 (e4, c4); with
+trtol 1 and chgtol 1e-16 a 2 or 10 ns cap captured every code (e3, and e5 at 2 ns with 195 s a cycle). In 3-cycle runs at
 4.5 pF, vntol 1e-4 cut the Newton iterations a point from 8.2 to 7.7 and moved T_in by 0.4 ns (v0, v1); raising
 the iteration limit itl4 to 40 changed nothing (v2). The analysis times come from ngspice's rusage.
 
