@@ -68,8 +68,18 @@ else
   echo "check: zero-store playback failed, store left at its default"
 end
 
-* run zero store and 0.8 T_off store
-echo "check: full pass"
+* run zero store and 0.8 T_off store, then a store of 0.15 T_off, the shortest that the loop makes
+let tshort = 0.15*toffsum/3
+set tshortval = "$&tshort"
+set prefix = stored
+foreach pass 1 2
+if $pass eq 2
+  echo "check: store set to $tshortval s"
+  alterparam tstore = $tshortval
+  reset
+  set prefix = short
+end
+echo "check: pass $pass"
 tran 1n 2150n
 meas tran vddv find v(vdd) at=1n
 let half = vddv/2
@@ -92,13 +102,15 @@ foreach unit 1 2 3
     let err = 100*((tplay0 - tplays) - tstored)/tplay0
     let toff = tplay0*1e9
     echo "check: unit $unit stored $&tstored s, play $&tplay0 s and $&tplays s"
-    echo "stored_error{$unit}_pct = $&err"
-    echo "toff{$unit}_ns = $&toff"
+    echo "{$prefix}_error{$unit}_pct = $&err"
+    if $pass eq 1
+      echo "toff{$unit}_ns = $&toff"
+    end
   else
     echo "check: unit $unit failed, stored $&tstored play $&tplay0 $&tplays out $&outstore"
   end
 end
-
+if $pass eq 1
 * check the short reset of unit 2
 let hold2end = -1
 let outfall = -1
@@ -118,5 +130,7 @@ let igroup = -1
 meas tran igroup avg i(vddg) from=0 to=2150n
 let igroupua = -igroup*1e6
 echo "group_current_ua = $&igroupua"
+end
+end
 .endc
 .end

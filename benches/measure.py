@@ -17,7 +17,7 @@ class MeasureError(ValueError):
     """A measurement that cannot be made from what was given."""
 
 
-def _finite(value, what):
+def finite(value, what):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -25,46 +25,6 @@ def _finite(value, what):
     if not math.isfinite(number):
         raise MeasureError(f"{what} is not finite: {value!r}")
     return number
-
-
-def read_table(text, columns):
-    """Rows of an ngspice wrdata file as lists of floats; every row must hold exactly columns numbers."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != columns:
-            raise MeasureError(f"line {number} has {len(words)} numbers, not {columns}")
-        rows.append([_finite(word, f"line {number}") for word in words])
-    if not rows:
-        raise MeasureError("the table is empty")
-    return rows
-
-
-def sample_codes(rows, sample_times, vdd):
-    """CODE at each sample time, from wrdata rows of (time, bit) pairs with C0 first.
-
-    A bit between 20 % and 80 % of the supply is undecided, and so is a time the table does not reach.
-    """
-    if len(rows[0]) != 2 * BITS:
-        raise MeasureError(f"rows hold {len(rows[0])} numbers, not {2 * BITS}")
-    times = [row[0] for row in rows]
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasureError("the table's times go backwards")
-    codes = []
-    for when in sample_times:
-        if when < times[0] or when > times[-1]:
-            raise MeasureError(f"no data at {when:.4g} s")
-        index = min(range(len(times)), key=lambda i: abs(times[i] - when))
-        code = 0
-        for bit in range(BITS):
-            level = rows[index][2 * bit + 1] / vdd
-            if 0.2 < level < 0.8:
-                raise MeasureError(f"bit C{bit} is undecided ({level:.2f} of the supply) at {when:.4g} s")
-            code |= (level >= 0.8) << bit
-        codes.append(code)
-    return codes
 
 
 def mean_code(codes, settle=10, count=40):
@@ -93,9 +53,9 @@ def track_pct(means):
     for needed in (0.5, 1.0, 4.0, 4.5):
         if needed not in means:
             raise MeasureError(f"no mean code at {needed} pF")
-    a1, a4 = _finite(means[1.0], "D(1 pF)"), _finite(means[4.0], "D(4 pF)")
+    a1, a4 = finite(means[1.0], "D(1 pF)"), finite(means[4.0], "D(4 pF)")
     span = full_scale(a1, a4)
-    errors = [abs(_finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)) for c in (0.5, 4.5)]
+    errors = [abs(finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)) for c in (0.5, 4.5)]
     return max(errors) / span * 100.0
 
 
@@ -106,13 +66,23 @@ def trimmed_track_pct(means, a1=TARGET_A1, a4=TARGET_A4):
     for c in (0.5, 4.5):
         if c not in means:
             raise MeasureError(f"no mean code at {c} pF")
-        errors.append(abs(_finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)))
+        errors.append(abs(finite(means[c], f"D({c} pF)") - nominal_code(c, a1, a4)))
     return max(errors) / span * 100.0
 
 
 def offset_pct(d0, a1=TARGET_A1, a4=TARGET_A4):
     """Zero-input offset against the nominal line, signed, in % of full scale."""
-    return (_finite(d0, "D(0)") - nominal_code(0.0, a1, a4)) / full_scale(a1, a4) * 100.0
+    return (finite(d0, "D(0)") - nominal_code(0.0, a1, a4)) / full_scale(a1, a4) * 100.0
+
+
+def gain_spread_pct(d1, d4, a1=TARGET_A1, a4=TARGET_A4):
+    """Untrimmed D(4 pF) - D(1 pF) against A4 - A1, signed, in %."""
+    return ((finite(d4, "D(4 pF)") - finite(d1, "D(1 pF)")) / (a4 - a1) - 1.0) * 100.0
+
+
+def offset_spread_pct(d1, a1=TARGET_A1, a4=TARGET_A4):
+    """Untrimmed D(1 pF) against A1, signed, in % of full scale."""
+    return (finite(d1, "D(1 pF)") - a1) / full_scale(a1, a4) * 100.0
 
 
 def settle_cycles(codes, band=3.0, tail=20):
@@ -143,7 +113,7 @@ def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=T
     offset_ns_per_code the input time added by one OFS code about 128 at mid gain.
     """
     for value, what in ((gain_per_code, "gain step"), (offset_ns_per_code, "offset step")):
-        if _finite(value, what) <= 0:
+        if finite(value, what) <= 0:
             raise MeasureError(f"the {what} must be positive, not {value}")
     if tin4_ns <= tin1_ns or d4 <= d1:
         raise MeasureError("the 4 pF point must lie above the 1 pF point in both time and code")
@@ -170,7 +140,7 @@ def simulation_cost(log_text):
         match = re.search(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log_text)
         if not match:
             raise MeasureError(f"the log has no {what}")
-        figures.append(_finite(match[1], what))
+        figures.append(finite(match[1], what))
     seconds, points, iterations = figures
     if seconds <= 0 or points <= 0 or iterations < points:
         raise MeasureError(f"implausible cost: {seconds} s, {points} points, {iterations} iterations")

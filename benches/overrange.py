@@ -15,13 +15,13 @@ def main():
     setup = wholecircuit.Setup()
     release_us = wholecircuit.FIRST_EDGE_US + RELEASE_CYCLE * wholecircuit.PERIOD_US - 0.2
     wholecircuit.log(f"overrange: 10 pF and a short until {release_us:.2f} us, then 2.5 pF")
-    jobs = [("over_10p", wholecircuit.deck(setup, "over_10p", 2.5, CYCLES, events=[("extra", 7.5, 0.0, release_us)]), CYCLES, False),
-            ("over_short", wholecircuit.deck(setup, "over_short", 2.5, CYCLES, events=[("short", 0, 0.0, release_us)]), CYCLES, False)]
-    results = wholecircuit.run_many(setup, jobs)
+    cases = {"over_10p": wholecircuit.Case(2.5, CYCLES, events=(("extra", 7.5, 0.0, release_us),)),
+             "over_short": wholecircuit.Case(2.5, CYCLES, events=(("short", 0, 0.0, release_us),))}
+    results = wholecircuit.run_many(setup, cases)
 
     recover = []
     for name, label in (("over_10p", "code_10p"), ("over_short", "code_short")):
-        codes = results[name][0]
+        codes = results[name].codes
         wholecircuit.log(f"{name}: codes {' '.join(map(str, codes))}")
         held = codes[3:RELEASE_CYCLE]
         print(f"{label} = {min(held)}")

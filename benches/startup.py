@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Start-up: a supply ramp, and random loop states at full supply."""
+"""Start-up: a supply ramp, a random loop state, and every buffer tripped, at full supply."""
 
 import random
 
 import measure
 import wholecircuit
 
-CYCLES = 30
+CYCLES = 20
 TAIL = 10
 RAMP_US = 2.0
 CX_PF = 4.5
@@ -26,21 +26,30 @@ def random_state(vdd):
     return {node: draw.uniform(0.0, vdd) for node in STATE_NODES}
 
 
+def tripped_state(vdd):
+    """Every buffer's capacitor charged past its trip point, as a supply dip can leave it."""
+    return {node: 0.95 * vdd for node in STATE_NODES if node.endswith(".hold")}
+
+
 def main():
     wholecircuit.typical_only("startup")
     setup = wholecircuit.Setup()
     if not STATE_NODES:
         raise wholecircuit.RunError("no state nodes are listed for the random start")
     wholecircuit.log(f"startup: a {RAMP_US} us supply ramp, and {len(STATE_NODES)} state nodes drawn with seed {SEED}")
-    jobs = [("ramp", wholecircuit.deck(setup, "ramp", CX_PF, CYCLES, ramp_us=RAMP_US), CYCLES, False),
-            ("random", wholecircuit.deck(setup, "random", CX_PF, CYCLES, ramp_us=0.0, initial=random_state(setup.vdd)), CYCLES, False)]
-    results = wholecircuit.run_many(setup, jobs)
+    cases = {"ramp": wholecircuit.Case(CX_PF, CYCLES, ramp_us=RAMP_US),
+             "random": wholecircuit.Case(CX_PF, CYCLES, ramp_us=0.0, initial=random_state(setup.vdd)),
+             "tripped": wholecircuit.Case(CX_PF, CYCLES, ramp_us=0.0, initial=tripped_state(setup.vdd))}
+    results = wholecircuit.run_many(setup, cases)
     settle = []
-    for name, *_ in jobs:
-        codes = results[name][0]
+    for name in cases:
+        codes = results[name].codes
         settle.append(measure.settle_cycles(codes, tail=TAIL))
-        wholecircuit.log(f"{name}: settles after {settle[-1]} cycles, codes {' '.join(map(str, codes))}")
+        stuck = sum(cycle.stuck for cycle in results[name].timing(setup.vdd, CYCLES - TAIL))
+        wholecircuit.log(f"{name}: settles after {settle[-1]} cycles, {stuck} stuck buffer resets in the last {TAIL} cycles, "
+                         f"codes {' '.join(map(str, codes))}")
         print(f"settle_{name} = {settle[-1]}")
+        print(f"stuck_{name} = {stuck}")
     print(f"settle_cycles = {max(settle)}")
 
 

@@ -57,25 +57,26 @@ def slopes(setup):
     return gain_per_code, offset_ns_per_code
 
 
+def input_ns(run, vdd, settle=10):
+    """Mean input time of a run's averaged cycles, in ns."""
+    kept = run.timing(vdd)[settle:]
+    return sum(cycle.input_time for cycle in kept) / len(kept) * 1e9
+
+
 def main():
     wholecircuit.typical_only("trim")
     setup = wholecircuit.Setup()
     wholecircuit.log("trim: slopes and the untrimmed 1 pF and 4 pF points")
     gain_per_code, offset_ns_per_code = slopes(setup)
     wholecircuit.log(f"gain step {gain_per_code * 100:.4f} % a code, offset step {offset_ns_per_code:.4f} ns a code")
-    first = wholecircuit.run_many(setup, [(f"mid_{cx:g}p", wholecircuit.deck(setup, f"mid_{cx:g}p", cx, CYCLES), CYCLES, True)
-                                          for cx in (1.0, 4.0)])
-    (codes1, tin1), (codes4, tin4) = first["mid_1p"], first["mid_4p"]
-    d1, d4 = measure.mean_code(codes1), measure.mean_code(codes4)
+    first = wholecircuit.run_many(setup, {f"mid_{cx:g}p": wholecircuit.Case(cx, CYCLES) for cx in (1.0, 4.0)})
+    d1, d4 = measure.mean_code(first["mid_1p"].codes), measure.mean_code(first["mid_4p"].codes)
+    tin1, tin4 = (input_ns(first[name], setup.vdd) for name in ("mid_1p", "mid_4p"))
     gain, offset = measure.trim_codes(d1, d4, tin1, tin4, gain_per_code, offset_ns_per_code)
     wholecircuit.log(f"mid codes give D(1 pF) {d1:.3f} and D(4 pF) {d4:.3f}; trim codes GAIN {gain} OFS {offset}")
 
-    jobs = []
-    for cx in CHECK_PF:
-        name = f"trimmed_{cx:g}p"
-        jobs.append((name, wholecircuit.deck(setup, name, cx, CYCLES, gain, offset), CYCLES, True))
-    results = wholecircuit.run_many(setup, jobs)
-    means = {cx: measure.mean_code(results[f"trimmed_{cx:g}p"][0]) for cx in CHECK_PF}
+    results = wholecircuit.run_many(setup, {f"trimmed_{cx:g}p": wholecircuit.Case(cx, CYCLES, gain, offset) for cx in CHECK_PF})
+    means = {cx: measure.mean_code(results[f"trimmed_{cx:g}p"].codes) for cx in CHECK_PF}
     for cx in CHECK_PF:
         wholecircuit.log(f"trimmed {cx:g} pF: mean code {means[cx]:.3f}")
 
@@ -86,7 +87,7 @@ def main():
     print(f"offset_pct = {abs(measure.offset_pct(means[0.0])):.4f}")
     print(f"d1_error_pct = {(means[1.0] - measure.TARGET_A1) / full * 100:.4f}")
     print(f"d4_error_pct = {(means[4.0] - measure.TARGET_A4) / full * 100:.4f}")
-    print(f"tin0_trimmed_ns = {results['trimmed_0p'][1]:.3f}")
+    print(f"tin0_trimmed_ns = {input_ns(results['trimmed_0p'], setup.vdd):.3f}")
 
 
 if __name__ == "__main__":

@@ -12,42 +12,6 @@ import measure  # noqa: E402
 VDD = 1.8
 
 
-def table_text(samples):
-    """wrdata text of (time, code) samples, as ngspice writes seven (time, bit) pairs a row."""
-    lines = []
-    for time, code in samples:
-        pairs = []
-        for bit in range(measure.BITS):
-            pairs += [f"{time:.6e}", f"{VDD if (code >> bit) & 1 else 0.0:.6e}"]
-        lines.append(" ".join(pairs))
-    return "\n".join(lines) + "\n"
-
-
-# reading codes
-def test_codes_read_with_lsb_first():
-    rows = measure.read_table(table_text([(1e-6, 1), (2e-6, 64), (3e-6, 127)]), 14)
-    assert measure.sample_codes(rows, [1e-6, 2e-6, 3e-6], VDD) == [1, 64, 127]
-
-
-def test_undecided_bit_fails():
-    rows = measure.read_table(table_text([(1e-6, 5), (2e-6, 5)]), 14)
-    rows[1][3] = 0.9
-    with pytest.raises(measure.MeasureError, match="undecided"):
-        measure.sample_codes(rows, [2e-6], VDD)
-
-
-def test_sample_outside_table_fails():
-    rows = measure.read_table(table_text([(1e-6, 5), (2e-6, 5)]), 14)
-    with pytest.raises(measure.MeasureError, match="no data"):
-        measure.sample_codes(rows, [3e-6], VDD)
-
-
-@pytest.mark.parametrize("text", ["", "1 2 3\n", "1e-6 x " + "0 " * 12 + "\n", "nan " * 14 + "\n"])
-def test_garbled_table_fails(text):
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(text, 14)
-
-
 # means and lines
 def test_mean_skips_settling_codes():
     codes = [99] * 10 + [20, 22] * 20

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Convergence check: the bench settings against a fine reference, 5 cycles at 4.5 pF."""
+
+import cycles
+import wholecircuit
+
+CX_PF = 4.5
+CYCLES = 5
+REFERENCE = {"step_ns": 0.1, "reltol": 1e-4, "trtol": 1, "chgtol": 1e-16}
+# figure, unit scale, unit, largest difference allowed, relative
+LIMITS = (("T_H", 1e9, "ns", 0.5, True), ("T_L", 1e9, "ns", 1.0, True), ("T_in", 1e9, "ns", 0.2, False),
+          ("slope", 1, "", 0.05, False), ("intercept", 1e9, "ns", 0.3, False), ("code", 1, "", 0.3, False))
+
+
+def main():
+    setup = wholecircuit.Setup()
+    wholecircuit.log(f"converge: {CYCLES} cycles at {CX_PF} pF with the bench settings and with {REFERENCE}")
+    runs = wholecircuit.run_many(setup, {"bench": wholecircuit.Case(CX_PF, CYCLES),
+                                         "reference": wholecircuit.Case(CX_PF, CYCLES, settings=REFERENCE)})
+    figures = {name: cycles.run_figures(run.timing(setup.vdd), run.codes) for name, run in runs.items()}
+    for name, run in runs.items():
+        wholecircuit.log(f"{name}: codes {' '.join(map(str, run.codes))}, {run.seconds:.0f} s of analysis")
+
+    print(f"{'figure':10} {'bench':>12} {'reference':>12} {'difference':>12} {'allowed':>10}")
+    failed = []
+    for figure, scale, unit, allowed, relative in LIMITS:
+        bench, reference = figures["bench"][figure] * scale, figures["reference"][figure] * scale
+        difference = (bench / reference - 1) * 100 if relative else bench - reference
+        shown = f"{difference:+.3f} %" if relative else f"{difference:+.3f} {unit}".rstrip()
+        limit = f"{allowed} %" if relative else f"{allowed} {unit}".rstrip()
+        print(f"{figure:10} {bench:12.4f} {reference:12.4f} {shown:>12} {limit:>10}")
+        if abs(difference) > allowed:
+            failed.append(figure)
+    print(f"converge: {'FAIL on ' + ', '.join(failed) if failed else 'PASS'}")
+    if failed:
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    wholecircuit.main_guard(main)
