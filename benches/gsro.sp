@@ -62,9 +62,14 @@ C_C4 C4 0 10f
 C_C5 C5 0 10f
 C_C6 C6 0 10f
 
+* Use the project's whole-circuit tolerances; interp is left out so that the edge measures use
+* the simulator's own time points.
+.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4
+
 .control
 save v(ro) v(roref) v(gate) v(qe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(xc.qb0) v(xc.qb1) v(xc.qb2) v(xc.qb3) v(xc.qb4) v(xc.qb5) v(xc.qb6) i(vddr) i(vddq) i(vddc)
-tran 0.2n 2045n
+tran 0.2n 2045n 0 0.5n
+rusage time tranpoints traniter
 
 * preset every figure so that a failed measure shows
 let th = -1
