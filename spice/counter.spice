@@ -1,96 +1,106 @@
 * Ripple counter with capture register
 
-* Toggle stage for bits 0 and 1, which switch most often. The long channels soften every
-* edge, which saves simulator iterations on each RO edge; bit 0 still counts a 4 ns RO at ss.
-.subckt counter_toggle_slow CK QB X RST TOP VDD VSS
-XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, soft edge and low leakage into X
-XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, soft edge and low leakage into X
-XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge, so a new QB cannot cut it short
+* Toggle stage for bit 0, which switches on every RO edge
+* Channels of 0.3 um keep its edges softer than those of the stages above. With 0.5 um in bits 0
+* and 1 the ripple from 63 to 64 took 4.2 ns at ss against 0.9 ns at ff.
+.subckt counter_toggle_first CK QB X RST TOP VDD VSS
+XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge, so a new QB cannot cut it short
 
-XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, Y holds for up to 1 us at ff
-XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ wide, Y is gone before X falls
-XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as MN2
-XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ overrides MP3 when CK is low
+XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ wide, Y is gone before X falls
+XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as MN2
+XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ overrides MP3 when RO is low
 
-XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ QB must be high before RST ends at ss
-XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ at VSS, so C never floats against the RO edge
-XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends counter_toggle_slow
+XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ at VSS, so C never floats against the RO edge
+XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_toggle_first
 
-* toggle stage for bits 2 to 6, shorter to keep the ripple from 63 to 64 short
+* Toggle stage for bits 1 to 6
+* Every PMOS on a held node has l=0.25, which leaks about 50 pA at ff 85 C against 4 nA at l=0.15.
 .subckt counter_toggle CK QB X RST TOP VDD VSS
-XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage into X
-XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage into X
-XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge
+XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge
 
-XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage, Y holds for up to 1 us
-XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ overrides MP3 when CK is low
+XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ overrides MP3 at 127, when every CK is low
 
-XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ long to cut leakage, QB holds for up to 1 us
-XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_toggle
 
-* Capture bit, a static latch open while LOAD is high
+* Capture bit, a static latch written through a pass gate while LOAD is high
 * QB is read at an inverter's gates, because a count bit whose clock input is low floats and would
-* share its charge with a pass gate. Pass gates rather than clocked inverters keep every internal
-* node driven by an inverter.
+* share its charge with a pass gate. The weak feedback inverter is never switched, so the latch is
+* not formed again when the pass gate closes. A clocked feedback path that closed in the same 0.5 ns
+* time step as the input was found in its other state after the step.
 .subckt counter_capture QB C LOAD LOADB VDD VSS
-XMPD D QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD D QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ wide, writes a 1 against MNF and the gate of MNM at ss
 XMND D QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pass the bit while LOAD is high
 XMNT N LOAD D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT N LOADB D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPT N LOADB D VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ as MPD
+
+* hold it
+* The gates of MPM and MNM slow N to about one time step at ff. A minimum inverter let N overshoot
+* after the write and lose a new 1 in the next step, when the pass gate closed.
+XMPM M N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ about 7 fF on N with MNM, see below
+XMNM M N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as MPM
+XMPF N M VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the pass gate overrides it
+XMNF N M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as MPF
 
 * drive the code line
-XMPM M N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNM M N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPO C M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 10 fF of code line and pin
 XMNO C M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* hold the bit from the code line while LOAD is low
-XMNF N LOADB C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF N LOAD C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_capture
+
+* Delay stage, a weak NMOS discharging a gate capacitor, then a restoring inverter
+* Gate capacitors rather than MIM capacitors keep the delays with the transistor corner, like the
+* ripple they wait for. With MIM the load opened 1.2 times earlier at ss with cap low than at ss.
+* Each capacitor holds at least 15 fF, because smaller slow nodes were timed wrongly at 0.5 ns steps.
+.subckt counter_delay IN SLOW OUT VDD VSS params: LPD=4 WCP=1 LCP=1
+XMPS SLOW IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS SLOW IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={LPD} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the delay
+XMC VSS SLOW VSS VSS sky130_fd_pr__nfet_01v8 w={WCP} l={LCP} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate capacitor
+XMPO OUT SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNO OUT SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_delay
 
 .subckt counter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS
 
-* delay CLK
-* Every long delay below is a weak NMOS discharging a MIM capacitor. Delays set by weak PMOS
-* devices grew three times from ff to ss, which the 3 ns to 10 ns window cannot absorb.
-XMPD1 CLKSLOW CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND1 CLKSLOW CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, the load starts 3.4 ns (ff) to 5.1 ns (ss) after CLK
-XCD1 CLKSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XMPD2 CLKLATE CLKSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMND2 CLKLATE CLKSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD3 LOADEND CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND3 LOADEND CLKLATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the load width
-XCD3 LOADEND VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* time the frozen window from the CLK rise
+* OPEN follows CLK by 3.2 ns (ff) to 4.9 ns (ss), then CLOSE, CLEAR and DONE follow in turn.
+XD1 CLK OPENB OPEN VDD VSS counter_delay LPD=6 WCP=1.65 LCP=1.65
+XD2 OPEN CLOSEB CLOSE VDD VSS counter_delay LPD=1.1 WCP=1.4 LCP=1.4
+XD3 CLOSE CLEARB CLEAR VDD VSS counter_delay LPD=2.5 WCP=1.5 LCP=1.5
+XD4 CLEAR DONEB DONE VDD VSS counter_delay LPD=1.1 WCP=1.5 LCP=1.5
 
-* load the capture register from CLKLATE until LOADEND falls
-XMPC1 LOADB CLKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC2 LOADB LOADEND VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong, ends the load early on the LOADEND ramp
-XMNC1 LOADB CLKLATE LOADN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC2 LOADN LOADEND VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPC3 LOAD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ drives seven load gates
-XMNC3 LOAD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* load the capture register from OPEN until CLOSE
+XMPO1 OPENN OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNO1 OPENN OPEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1 LOADP OPENN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives fourteen gates through MPL2
+XMPL2 LOAD CLOSE LOADP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as MPL1
+XMNL1 LOAD OPENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL2 LOAD CLOSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPL3 LOADB LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives fourteen gates
+XMNL3 LOADB LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold the reset window open for about 2 ns after the load
-XMPRH RSTHOLD LOADB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ charges XCRH fully within the load
-XMNRH RSTHOLD LOADB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, sets the reset width
-XCRH RSTHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2   $ about 2 ns of reset, so every toggle stage settles before it ends
-XMPRB RSTHOLDB RSTHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNRB RSTHOLDB RSTHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* clear the counter once the load has ended
-* LOAD itself gates the reset, so the count cannot change before the register has closed.
-XMPR1 RSTP LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives seven reset gates
-XMPR2 RST RSTHOLDB RSTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as MPR1
-XMNR1 RST LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNR2 RST RSTHOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clear the counter from CLEAR until DONE
+* RST falls slowly, over about 0.7 ns at ss. A sharp fall left the floating Y nodes of the cleared
+* stages at 0.7 to 0.9 V after the time step in which it fell, and the next count started wrong.
+XMPO3 CLEARN CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO3 CLEARN CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR1 RSTP CLEARN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ drives seven reset gates
+XMPR2 RST DONE RSTP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ as MPR1
+XMNR1 RST CLEARN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR2 RST DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, slow release
 
 * count rising RO edges
 * X of bit k is high only while bits k and k-1 are both 1, so X2, X4 and X6 are all high at
@@ -98,8 +108,8 @@ XMNR2 RST RSTHOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPH1 H X2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage into X0 at 127
 XMPH2 H X4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as MPH1
 XMPH3 H X6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as MPH1
-XT0 RO QB0 X0 RST H VDD VSS counter_toggle_slow
-XT1 QB0 QB1 X1 RST VDD VDD VSS counter_toggle_slow
+XT0 RO QB0 X0 RST H VDD VSS counter_toggle_first
+XT1 QB0 QB1 X1 RST VDD VDD VSS counter_toggle
 XT2 QB1 QB2 X2 RST VDD VDD VSS counter_toggle
 XT3 QB2 QB3 X3 RST VDD VDD VSS counter_toggle
 XT4 QB3 QB4 X4 RST VDD VDD VSS counter_toggle
