@@ -190,7 +190,8 @@ while k < 10
 end
 
 echo "wrong codes: $&wrong of 9, undecided lines: $&undecided, order or width faults: $&order, least margin to CLK + 11 ns: $&worst ns"
-let mean_ua = -mean(i(vddc))*1e6
+meas tran isupply avg i(vddc) from=20n to=9050n
+let mean_ua = -isupply*1e6
 echo "mean counter supply current: $&mean_ua uA"
 .endc
 

@@ -10,3 +10,6 @@ opened 1.2 times earlier with cap low (4.3 ns) than with cap high (5.2 ns) while
 Bits 1 to 6 now use 0.15 um NMOS and 0.25 um PMOS devices and bit 0 uses 0.3 um, which settles the same
 ripple 0.9 ns (ff) to 2.1 ns (ss) after the edge. Every delay of the frozen window charges a gate capacitor
 instead of a MIM capacitor, so it follows the transistor corner as the ripple does.
+
+Bit 0 built like bits 1 to 6 (0.15 um NMOS, 0.25 um PMOS) cut the ripple by another 0.1 ns at ff, but lost the
+hold at 127 there (13 and 0 read for 127), so bit 0 keeps its 0.3 um channels. The cause was not traced.
