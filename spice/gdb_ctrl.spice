@@ -51,18 +51,35 @@ XMPK QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 Xout QB Q VDD VSS gdb_ctrl_inv
 .ends gdb_ctrl_latch
 
-* replica delay stage
-* The ring stage's current devices and inverter with four times its load, so five stages give
-* 2.5 T_H and follow the ring over corners. The ring's mode switches are left out.
-.subckt gdb_ctrl_stage IN OUT VBP VBN VDD VSS
-XMPS PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ ring's slow source
-XMPF PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.85 l=0.5 ad=1.1165 as=1.1165 pd=8.28 ps=8.28    $ ring's fast source
-XMPI OUT IN PJ VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ ring's inverter
-XMNI OUT IN NJ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNS NJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.4 ad=0.145 as=0.145 pd=1.58 ps=1.58        $ ring's slow source
-XMNF NJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38        $ ring's fast source
-XC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4   $ four ring loads, since the mode switches are left out
-.ends gdb_ctrl_stage
+
+.subckt gdb_ctrl_aoi22 A B C D Y VDD VSS
+XMNA Y A NA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ doubled for the two-high stacks
+XMNB NA B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC Y C NC VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMND NC D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPA PM A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPB PM B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPC Y C PM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPD Y D PM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends gdb_ctrl_aoi22
+
+* slow inverter for the reset pulses
+.subckt gdb_ctrl_slowinv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long channel sets about 0.4 ns a stage
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends gdb_ctrl_slowinv
+
+* copy of the ring's output buffer
+.subckt gdb_ctrl_schmitt A Y VDD VSS
+XMP1 SP A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 ST A SP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 SP ST VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 SN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 ST A SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN3 SN ST VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPO Y ST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNO Y ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends gdb_ctrl_schmitt
 
 .subckt gdb_ctrl CLK OUT1 OUT2 OUT3 QE VBP VBN EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS
 
@@ -73,57 +90,94 @@ Xclk CLKB CLKI VDD VSS gdb_ctrl_inv
 * playback of the second buffer
 Xd2 OUT2 VDD CLKI D2 D2B VDD VSS gdb_ctrl_latch
 
-* reset wait of the second buffer
-Xtd1 D2 TD1 VDD VSS gdb_ctrl_slowinv
-Xtd2 TD1 TD2 VDD VSS gdb_ctrl_slowinv
-Xtd3 TD2 TD3 VDD VSS gdb_ctrl_slowinv
-Xtd4 TD3 TD4 VDD VSS gdb_ctrl_slowinv
+* reset pulse of the second buffer
+Xw2a D2 W2A VDD VSS gdb_ctrl_slowinv
+Xw2b W2A W2B VDD VSS gdb_ctrl_slowinv
+Xw2c W2B W2C VDD VSS gdb_ctrl_slowinv
+Xr2b D2 W2C CLKB OUT2 RST2B VDD VSS gdb_ctrl_aoi22
+Xr2 RST2B RST2 VDD VSS gdb_ctrl_inv
+
+* rest of the wait in ring stages
+* The wait runs on past the reset by one ring period, so the second buffer's reset is over
+* long before its store starts, and the earliest release follows T_H.
+Xtd1 W2C TD1 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xtd2 TD1 TD2 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xtd3 TD2 TD3 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xtd4 TD3 TD4 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xtd5 TD4 TD5 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xtd6 TD5 TD6 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
 
 * end the wait with the phase
 * The undelayed phase gates the wait, so the wait drops at the clock fall with no glitch on EN1 and EN3.
-Xd2db D2 TD4 D2DB VDD VSS gdb_ctrl_nand2
-Xd2d D2DB D2D VDD VSS gdb_ctrl_inv
+Xd2d D2B TD6 D2D VDD VSS gdb_ctrl_nor2
+Xd2db D2D D2DB VDD VSS gdb_ctrl_inv
 
 * playback of the first and third buffers
 Xd1 OUT1 D2D CLKI D1 D1B VDD VSS gdb_ctrl_latch
 Xd3 OUT3 D2D CLKI D3 D3B VDD VSS gdb_ctrl_latch
+
+* reset pulses of the first and third buffers
+* Each pulse is timed from the buffer's own phase latch, which stays set after OUT falls, so the
+* falling OUT cannot cut it short. While CLK is low, a buffer whose OUT is high is reset as well,
+* which clears a buffer left tripped by start-up or a disturbance.
+Xw1a D1 W1A VDD VSS gdb_ctrl_slowinv
+Xw1b W1A W1B VDD VSS gdb_ctrl_slowinv
+Xw1c W1B W1C VDD VSS gdb_ctrl_slowinv
+Xr1b D1 W1C CLKB OUT1 RST1B VDD VSS gdb_ctrl_aoi22
+Xr1 RST1B RST1 VDD VSS gdb_ctrl_inv
+Xw3a D3 W3A VDD VSS gdb_ctrl_slowinv
+Xw3b W3A W3B VDD VSS gdb_ctrl_slowinv
+Xw3c W3B W3C VDD VSS gdb_ctrl_slowinv
+Xr3b D3 W3C CLKB OUT3 RST3B VDD VSS gdb_ctrl_aoi22
+Xr3 RST3B RST3 VDD VSS gdb_ctrl_inv
+
+* gate: high from the clock rise to the third buffer's output
+Xgate CLKB D3 GATE VDD VSS gdb_ctrl_nor2
 
 * quantization pulse seen, then ended
 Xqeb QE QEB VDD VSS gdb_ctrl_inv
 Xqs QE D3 CLKI QS QSB VDD VSS gdb_ctrl_latch
 Xqd QEB QS CLKI QD QDB VDD VSS gdb_ctrl_latch
 
-* replica chain from the gate release
-Xt0_1 D3 T1 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_2 T1 T2 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_3 T2 T3 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_4 T3 T4 VBP VBN VDD VSS gdb_ctrl_stage
-Xt0_5 T4 T0B VBP VBN VDD VSS gdb_ctrl_stage
-Xt0 T0B T0D VDD VSS gdb_ctrl_inv
+* T_0 from the release in ring stages
+Xt0in D3 T0IN VDD VSS gdb_ctrl_inv
+Xt01 T0IN T01 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt02 T01 T02 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt03 T02 T03 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt04 T03 T04 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt05 T04 T05 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt06 T05 T06 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt07 T06 T07 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt08 T07 T08 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt09 T08 T09 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt10 T09 T10 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt11 T10 T11 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt12 T11 T12 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt13 T12 T13 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt14 T13 T14 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+Xt15 T14 T15 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+
+* replica of the ring buffer and the detector's flip-flop
+Xt0ro T15 T0RO VDD VSS gdb_ctrl_schmitt
+Xt0 T0RO D3 CLKI T0D T0DB VDD VSS gdb_ctrl_latch
 
 * store window of the first and third buffers
 Xwin QDB T0D WIN VDD VSS gdb_ctrl_nor2
 
-* gate: high from the clock rise to the third buffer's output
-Xgate CLKB D3 GATE VDD VSS gdb_ctrl_nor2
-
-* second buffer: playback, reset pulse, then store of the first buffer's playback
+* second buffer: playback, then store of the first buffer's playback
 * The raw clock gates the store term, so it drops at the clock fall before the latches clear and
 * the enables cannot glitch into the hold.
 Xe2a CLKI D2B E2A VDD VSS gdb_ctrl_nand2
 Xe2b D2D D1B CLK E2B VDD VSS gdb_ctrl_nand3
 Xe2 E2A E2B EN2 VDD VSS gdb_ctrl_nand2
-Xr2 D2B D2D RST2 VDD VSS gdb_ctrl_nor2
 
-* first buffer: playback, reset, store
+* first buffer: playback, then store
 Xk1 D1B WIN K1B VDD VSS gdb_ctrl_nor2
 Xe1 D2DB K1B CLKB EN1 VDD VSS gdb_ctrl_nor3
-Xr1 D1B QD RST1 VDD VSS gdb_ctrl_nor2
 
-* third buffer: playback, reset, store
+* third buffer: playback, then store
 Xk3 D3B WIN K3B VDD VSS gdb_ctrl_nor2
 Xe3 D2DB K3B CLKB EN3 VDD VSS gdb_ctrl_nor3
-Xr3 D3B QD RST3 VDD VSS gdb_ctrl_nor2
 
 * estimate the control wiring
 C_GATE GATE VSS 5f
@@ -131,9 +185,3 @@ C_EN1 EN1 VSS 3f
 C_EN2 EN2 VSS 3f
 C_EN3 EN3 VSS 3f
 .ends gdb_ctrl
-
-* slow inverter for the reset wait
-.subckt gdb_ctrl_slowinv A Y VDD VSS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long channel sets about 0.4 ns a stage
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends gdb_ctrl_slowinv
