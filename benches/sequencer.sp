@@ -81,7 +81,7 @@ let th_ns = (thb - tha)/20*1e9
 echo "t_h_ns = $&th_ns"
 
 * measure each cycle
-echo "cycle columns: k tg_ns trel_ns tqm_ns qe_pulses out_high_ns(1-3) rst_ns(1-3) stuck(1-3) hold_at_reset_end_mv(1-3) t0_ns store_ns reset_gap_ns(1-3)"
+echo "cycle columns: k tg_ns trel_ns tqm_ns qe_pulses out_high_ns(1-3) rst_ns(1-3) stuck(1-3) hold_before_store_mv(1-3) t0_ns store_ns reset_gap_ns(1-3)"
 let k = 1
 while k le 20
   let ts = 495n + (k - 1)*1u
@@ -128,7 +128,7 @@ while k le 20
     meas tran rsti integ v(rst{$unit}) from=$&ts to=$&tcf
     let tlate = trf + 0.5n
     meas tran late max v(out{$unit}) from=$&tlate to=$&tcf
-    let tend = trf - 50p
+    let tend = tst - 0.6n
     meas tran res find v(xg.xu{$unit}.hold) at=$&tend
     let outhigh{$unit} = outi/vddv*1e9
     let rstw{$unit} = rsti/vddv*1e9

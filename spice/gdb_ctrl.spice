@@ -41,6 +41,9 @@ XMPB Y B PS VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.9
 * phase latch
 * Set while CLK and both set inputs are high, cleared while CLK is low. The clear wins because
 * CLK sits in the set stack, so a late set input can never hold a phase across the clock fall.
+* QB carries a ring-stage MIM, as do the other nodes that time the loop (D2D, WIN, EN1 to EN3).
+* Smaller nodes fall below the truncation-error check at the whole-circuit tolerances, and their
+* events then land anywhere inside a 0.5 ns step.
 .subckt gdb_ctrl_latch S1 S2 CLK Q QB VDD VSS
 XMN1 QB S1 N1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1    $ three-high stack must beat the keeper
 XMN2 N1 S2 N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -49,6 +52,7 @@ XMPR QB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XMNK QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak keeper, overridden by set and clear
 XMPK QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout QB Q VDD VSS gdb_ctrl_inv
+XC QB VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 .ends gdb_ctrl_latch
 
 
@@ -111,6 +115,7 @@ Xtd6 TD5 TD6 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
 * The undelayed phase gates the wait, so the wait drops at the clock fall with no glitch on EN1 and EN3.
 Xd2d D2B TD6 D2D VDD VSS gdb_ctrl_nor2
 Xd2db D2D D2DB VDD VSS gdb_ctrl_inv
+XCD2D D2D VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * playback of the first and third buffers
 Xd1 OUT1 D2D CLKI D1 D1B VDD VSS gdb_ctrl_latch
@@ -163,6 +168,7 @@ Xt0 T0RO D3 CLKI T0D T0DB VDD VSS gdb_ctrl_latch
 
 * store window of the first and third buffers
 Xwin QDB T0D WIN VDD VSS gdb_ctrl_nor2
+XCWIN WIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * second buffer: playback, then store of the first buffer's playback
 * The raw clock gates the store term, so it drops at the clock fall before the latches clear and
@@ -178,6 +184,11 @@ Xe1 D2DB K1B CLKB EN1 VDD VSS gdb_ctrl_nor3
 * third buffer: playback, then store
 Xk3 D3B WIN K3B VDD VSS gdb_ctrl_nor2
 Xe3 D2DB K3B CLKB EN3 VDD VSS gdb_ctrl_nor3
+
+* hold the enables under step control
+XCEN1 EN1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCEN2 EN2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCEN3 EN3 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * estimate the control wiring
 C_GATE GATE VSS 5f

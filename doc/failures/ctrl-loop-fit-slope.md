@@ -1,0 +1,29 @@
+# Loop fit slope below 1 at tt and ss
+
+With the fixed resets the residue loop no longer breaks, but the fit of T_g[k] against T_Qm[k-1] - T_Qm[k-2]
+in `benches/sequencer.sp` (cycles 3 to 20, whole-circuit tolerances) misses the slope row at tt and ss. It
+passes at ff.
+
+| run | corner | slope | residual (ns rms) | T_0 spread (ns rms) |
+|---|---|---|---|---|
+| tt3 | tt | 0.873 | 0.36 | 0.14 |
+| ss3 | ss_1v62_0c | 0.937 | 0.25 | 0.21 |
+| ff3 | ff_1v98_85c | 1.004 | 0.29 | 0.11 |
+
+The same bench with the previous qegen and gdb_ctrl gave 0.918 and 0.32 ns at tt, with T_Qm down to 2.4 ns.
+
+Two effects add up. First, T_0 (release to the end of the store window) rises with T_Qm in seven of nine runs,
+by 0.016 to 0.067 ns per ns. The likely cause is that the store of GDB1 and GDB3 starts at the end of QE and
+pulls charge from VBP while the T_0 chain, whose current sources sit on the same VBP, is still running, so a
+short QE disturbs more of the chain. Second, T_g against the measured store windows gives a coefficient of
+-0.92 to -1.03 on GDB3's store (mean -0.98). GDB1 and GDB3 store while the ring and the T_0 chain switch, and
+play back while both are frozen or idle, so their current need not be the same in both phases.
+
+Noise limits what the fit can resolve. The timing nodes of gdb_ctrl and qegen now carry ring-stage MIMs, which
+cut the tt residual from 0.74 to 0.36 ns (tt2 against tt3), but with 18 cycles the slope still has a standard
+error of 0.025 to 0.07 (residual over the spread of T_Qm[k-1] - T_Qm[k-2], 1.2 to 2.4 ns rms, and the square
+root of 18), against a row of ±0.05.
+
+Still open. Feeding the T_0 chain from its own RC-filtered copy of VBP (a kit poly resistor and a MIM) would
+keep the store's kick out of T_0, and a run at the reference tolerances would show how much of the rest is the
+simulator.
