@@ -2,12 +2,13 @@
 
 With the fixed resets the residue loop no longer breaks, but the fit of T_g[k] against T_Qm[k-1] - T_Qm[k-2]
 in `benches/sequencer.sp` (cycles 3 to 20, whole-circuit tolerances) misses the slope row at tt and ss. It
-passes at ff.
+passes at ff and at tt from a tripped start (1.039, 0.42 ns).
 
 | run | corner | slope | residual (ns rms) | T_0 spread (ns rms) |
 |---|---|---|---|---|
 | tt3 | tt | 0.873 | 0.36 | 0.14 |
 | ss3 | ss_1v62_0c | 0.937 | 0.25 | 0.21 |
+| ssx | ss 1.62 V 0 C, res and cap low | 0.942 | 0.33 | |
 | ff3 | ff_1v98_85c | 1.004 | 0.29 | 0.11 |
 
 The same bench with the previous qegen and gdb_ctrl gave 0.918 and 0.32 ns at tt, with T_Qm down to 2.4 ns.
