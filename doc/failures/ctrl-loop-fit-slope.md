@@ -8,13 +8,13 @@ passes at ff and at tt from a tripped start (1.039, 0.42 ns).
 |---|---|---|---|---|
 | tt3 | tt | 0.873 | 0.36 | 0.14 |
 | ss3 | ss_1v62_0c | 0.937 | 0.25 | 0.21 |
-| ssx | ss 1.62 V 0 C, res and cap low | 0.942 | 0.33 | |
+| ssx | ss 1.62 V 0 C, res and cap low | 0.942 | 0.33 | 0.19 |
 | ff3 | ff_1v98_85c | 1.004 | 0.29 | 0.11 |
 
 The same bench with the previous qegen and gdb_ctrl gave 0.918 and 0.32 ns at tt, with T_Qm down to 2.4 ns.
 
-Two effects add up. First, T_0 (release to the end of the store window) rises with T_Qm in seven of nine runs,
-by 0.016 to 0.067 ns per ns. The likely cause is that the store of GDB1 and GDB3 starts at the end of QE and
+Two effects add up. First, T_0 (release to the end of the store window) rises with T_Qm in eight of ten runs,
+by 0.016 to 0.078 ns per ns. The likely cause is that the store of GDB1 and GDB3 starts at the end of QE and
 pulls charge from VBP while the T_0 chain, whose current sources sit on the same VBP, is still running, so a
 short QE disturbs more of the chain. Second, T_g against the measured store windows gives a coefficient of
 -0.92 to -1.03 on GDB3's store (mean -0.98). GDB1 and GDB3 store while the ring and the T_0 chain switch, and
