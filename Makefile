@@ -5,7 +5,7 @@ BENCH ?= ctc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff pending bench run-tt trim-transistors converge whole lock clean
+.PHONY: all check test signoff pending bench run-tt trim-transistors converge loop whole lock clean
 
 all: check
 
@@ -36,6 +36,10 @@ run-tt:
 # two-point trim on transistors at typical
 trim-transistors:
 	$(PYTHON) benches/trim.py
+
+# second-order loop fit over 20 cycles at 4.5 pF, typical, outside CI
+loop:
+	$(PYTHON) benches/loop.py
 
 # bench settings against a 0.1 ns reference at typical, outside CI
 converge:

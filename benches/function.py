@@ -26,8 +26,8 @@ def main():
     for cx in CAPACITANCES_PF:
         run = runs[name_of(cx)]
         means[cx] = measure.mean_code(run.codes, SETTLE)
-        timing[cx] = run.timing(setup.vdd)
-        kept = timing[cx][SETTLE:]
+        timing[cx] = run.timing(setup.vdd, 1)
+        kept = timing[cx][SETTLE - 1:]
         input_ns[cx] = sum(cycle.input_time for cycle in kept) / len(kept) * 1e9
         wholecircuit.log(f"{cx:g} pF: mean code {means[cx]:.3f}, input time {input_ns[cx]:.2f} ns, "
                          f"codes {' '.join(map(str, run.codes))}")
@@ -42,14 +42,14 @@ def main():
     print(f"offset_spread_pct = {measure.offset_spread_pct(means[1.0]):.3f}")
 
     # ring periods of the averaged cycles at the largest electrode
-    kept = timing[CAPACITANCES_PF[-1]][SETTLE:]
+    kept = timing[CAPACITANCES_PF[-1]][SETTLE - 1:]
     print(f"th_ns = {cycles.mean_period(kept, 'fast') * 1e9:.4f}")
     print(f"tl_ns = {cycles.mean_period(kept, 'slow') * 1e9:.3f}")
 
     # second-order loop at both ends of the range
     slope_errors, residuals = [], []
     for cx in LOOP_PF:
-        slope, intercept, residual = cycles.loop_fit([c.gate for c in timing[cx]], [c.quantization for c in timing[cx]], SETTLE)
+        slope, intercept, residual = cycles.loop_fit([c.gate for c in timing[cx]], [c.quantization for c in timing[cx]], SETTLE - 1)
         wholecircuit.log(f"{cx:g} pF: T_g = {intercept * 1e9:.3f} ns + {slope:.4f} (T_Qm[k-1] - T_Qm[k-2]), "
                          f"residual {residual * 1e9:.3f} ns rms")
         print(f"loop_slope_{name_of(cx)[3:]} = {slope:.4f}")
@@ -58,18 +58,18 @@ def main():
     print(f"loop_slope_error = {max(slope_errors):.4f}")
     print(f"loop_residual_ns = {max(residuals):.4f}")
 
-    # QE, buffer resets, code bits and the frozen window in every cycle of every run
+    # QE, buffer resets, code bits and the frozen window in every cycle after the first, which starts from rest
     least, span, windows = [], [], []
     for cx in CAPACITANCES_PF:
         every = timing[cx]
-        fast_period = cycles.mean_period(every[SETTLE:], "fast")
-        low, width = cycles.qe_spread([c.quantization for c in every[1:]], fast_period)
+        fast_period = cycles.mean_period(every[SETTLE - 1:], "fast")
+        low, width = cycles.qe_spread([c.quantization for c in every], fast_period)
         least.append(low)
         span.append(width)
-        windows.append(min(c.window for c in every[1:]) * 1e9)
+        windows.append(min(c.window for c in every) * 1e9)
     print(f"qe_least_th = {min(least):.4f}")
     print(f"qe_span_th = {max(span):.4f}")
-    print(f"stuck = {sum(c.stuck for cx in CAPACITANCES_PF for c in timing[cx][1:])}")
+    print(f"stuck = {sum(c.stuck for cx in CAPACITANCES_PF for c in timing[cx])}")
     print(f"undecided = {sum(run.undecided for run in runs.values())}")
     print(f"window_ns = {min(windows):.3f}")
 

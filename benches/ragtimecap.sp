@@ -13,7 +13,7 @@
 * chgtol 1e-15 C puts the ring's few-fF nodes under truncation-error control; at the default
 * 1e-14 C closed capture latches flipped inside unchecked steps. vntol 1e-4 V stops Newton from
 * chasing microvolts.
-.param step_ns=0.5 reltol=2e-3 chgtol=1e-15 trtol=7
+.param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=7
 
 .include header.spice
 .include cells.spice
@@ -89,7 +89,7 @@ CL5 C5 0 10f
 CL6 C6 0 10f
 
 * start from rest with no operating point, the step capped
-.options reltol={reltol} abstol=1e-10 chgtol={chgtol} trtol={trtol} vntol=1e-4
+.options reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
 .tran {step_ns*1e-9} {(cycles + 0.8)*1e-6} uic
 
 .control

@@ -1,37 +1,37 @@
 """Loop fit and checks on the output of benches/sequencer.sp."""
 
 import argparse
-import math
 import sys
+
+import cycles as loop
+from measure import MeasureError, finite
 
 COLUMNS = ["k", "tg", "trel", "tqm", "pulses", "out1", "out2", "out3", "rst1", "rst2", "rst3",
            "stuck1", "stuck2", "stuck3", "res1", "res2", "res3", "t0", "store", "gap1", "gap2", "gap3"]
 
 
-def read_log(path):
+def read_log(text):
+    """The ring period and the rows of the cycle table that the bench printed.
+
+    A cycle line with the wrong number of fields, a field that is not a finite number, or a missing
+    ring period fails.
+    """
     t_h = None
     cycles = {}
-    with open(path) as log:
-        for line in log:
-            words = line.split()
-            if line.startswith("t_h_ns ="):
-                t_h = float(words[2])
-            elif words[:1] == ["cycle"] and len(words) == len(COLUMNS) + 1:
-                row = dict(zip(COLUMNS, map(float, words[1:])))
-                cycles[int(row["k"])] = row
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if line.startswith("t_h_ns ="):
+            t_h = finite(words[2] if len(words) > 2 else None, f"line {number}")
+        elif words[:1] == ["cycle"] and words[1:2] != ["columns:"]:
+            if len(words) != len(COLUMNS) + 1:
+                raise MeasureError(f"line {number} has {len(words) - 1} fields, not {len(COLUMNS)}")
+            row = dict(zip(COLUMNS, (finite(word, f"line {number}") for word in words[1:])))
+            cycles[int(row["k"])] = row
+    if t_h is None or t_h <= 0:
+        raise MeasureError("the log has no ring period")
+    if not cycles:
+        raise MeasureError("the log has no cycle table")
     return t_h, cycles
-
-
-def fit(xs, ys):
-    n = len(xs)
-    mx = sum(xs) / n
-    my = sum(ys) / n
-    sxx = sum((x - mx) ** 2 for x in xs)
-    sxy = sum((x - mx) * (y - my) for x, y in zip(xs, ys))
-    slope = sxy / sxx
-    intercept = my - slope * mx
-    rms = math.sqrt(sum((y - intercept - slope * x) ** 2 for x, y in zip(xs, ys)) / n)
-    return slope, intercept, rms
 
 
 def main():
@@ -40,11 +40,11 @@ def main():
     parser.add_argument("--first", type=int, default=3, help="first cycle of the fit and checks")
     args = parser.parse_args()
 
-    t_h, cycles = read_log(args.log)
+    with open(args.log) as log:
+        t_h, cycles = read_log(log.read())
     print(f"read {len(cycles)} cycles, T_H {t_h} ns")
-    if t_h is None or t_h <= 0 or len(cycles) < args.first + 3:
-        print("check: no ring period or too few cycles")
-        return 1
+    if sorted(cycles) != list(range(1, len(cycles) + 1)) or len(cycles) < args.first + 3:
+        raise MeasureError(f"cycles {sorted(cycles)} are not a run from 1 long enough for the fit")
 
     # print the cycle table
     print("  k    T_g  release   T_Qm  pulses  OUT1  OUT2  OUT3 high (ns)  resets (ns)       stuck")
@@ -56,10 +56,8 @@ def main():
               f"   {int(c['stuck1'])}{int(c['stuck2'])}{int(c['stuck3'])}")
 
     # fit the gate against the last two pulses
-    used = [k for k in sorted(cycles) if k >= args.first and k - 2 in cycles and k - 1 in cycles]
-    xs = [cycles[k - 1]["tqm"] - cycles[k - 2]["tqm"] for k in used]
-    ys = [cycles[k]["tg"] for k in used]
-    slope, intercept, rms = fit(xs, ys)
+    ordered = [cycles[k] for k in sorted(cycles)]
+    slope, intercept, rms = loop.loop_fit([c["tg"] for c in ordered], [c["tqm"] for c in ordered], args.first - 1)
 
     # collect the checks over the same cycles
     window = [cycles[k] for k in sorted(cycles) if k >= args.first]
@@ -75,8 +73,6 @@ def main():
         "loop_residual_ns": rms,
         "tqm_min_ns": min(tqm),
         "tqm_max_ns": max(tqm),
-        "tqm_min_th": min(tqm) / t_h,
-        "tqm_span_th": (max(tqm) - min(tqm)) / t_h,
         "qe_split_cycles": split,
         "release_min_ns": min(release),
         "release_max_ns": max(release),
@@ -94,9 +90,10 @@ def main():
         print(f"{name} = {value:.4g}")
 
     # judge the loop, QE and stuck rows
+    least, span = loop.qe_spread(tqm, t_h)
     verdicts = {
         "loop": abs(slope - 1) <= 0.05 and rms <= 0.5,
-        "qe": min(tqm) >= 0.9 * t_h and max(tqm) - min(tqm) <= 1.1 * t_h and split == 0,
+        "qe": least >= 0.9 and span <= 1.1 and split == 0,
         "stuck": stuck == 0,
     }
     for name, good in verdicts.items():

@@ -59,7 +59,7 @@ def slopes(setup):
 
 def input_ns(run, vdd, settle=10):
     """Mean input time of a run's averaged cycles, in ns."""
-    kept = run.timing(vdd)[settle:]
+    kept = run.timing(vdd, settle)
     return sum(cycle.input_time for cycle in kept) / len(kept) * 1e9
 
 

@@ -76,9 +76,12 @@ cancellation of T_0 in the gate time, the gate time range and the power estimate
 not check hold droop at ff 85 C, ripple settling at ss against the capture at CLK + 4 ns, or
 in-band flicker noise.
 
-A later review ran the first landed circuit at the locked corners by hand. Its findings R1 to R3 and R5 to
-R7 and the second review of the plan (P1 to P5) are not yet built and stand in ``signoff/pending``. The
-finding fixed so far is below.
+Review of the first landed circuit
+----------------------------------
+
+A later review ran the first landed circuit at the locked corners by hand, outside CI, and reported
+the seven findings below. The figures of the failing cases are the review's. The tests and runs are
+this design's.
 
 .. list-table::
    :header-rows: 1
@@ -89,19 +92,134 @@ finding fixed so far is below.
      - Severity
      - Fix or reason for none
      - Test or run
-   * - R4
-     - The captured code lines are dynamic. At tt a line that should read 1 was set only to 0.79 of the
-       supply, and lines sat at -0.24 V and 1.98 V after the capture.
+   * - R1
+     - The conversion gain does not track over corners. The fast ring period is 4.93 ns at tt,
+       7.35 ns at ss_1v62_0c and 2.80 ns at ff_1v98_85c, while the input time moves less than 4 %.
+     - critical
+     - A ramp-and-clear ring: each stage is charged by an l=2 copy of the bias unit and its load is
+       gate oxide, which moves about 4 % over corners against 15 to 20 % for a small MIM capacitor.
+       T_H itself is not proportional to VDD (ring alone +21 % against 5 ns x VDD/1.8 V at ss).
+     - Rows gain_spread and offset_spread from the ``function`` runs. Hand runs of the whole circuit
+       (``all_*``, 7 cycles at 1 and 4 pF) give D(4 pF) - D(1 pF) of 25.5 at tt, 23.5 at ss (-7.8 %) and
+       25.7 at ff (+0.7 %), means of cycles 1 to 6. Only tt runs in CI (signoff/pending, ``all_corners``).
+   * - R2
+     - At ff_1v98_85c the outputs of GDB1 and GDB3 stay high 20 to 32 ns after playback, and the
+       loop fit reads slopes of -0.47 to -2.4.
+     - critical
+     - Every buffer reset is a fixed pulse timed from the buffer's own phase latch. At the CLK fall a
+       buffer whose OUT is high is reset too.
+     - Row stuck. ``benches/sequencer.sp`` at the three corners: no output high past its reset in
+       cycles 3 to 20.
+   * - R3
+     - QE splits into two pulses when the first ring rise follows the release within about 2 ns.
      - serious
-     - A static latch per bit loads the count during a load pulse and drives its code line. The counter
-       reset follows the load and is gated by it.
-     - ``function``, ``startup`` and ``overrange`` benches, which stop on any code bit between 20 % and 80 %
-       of the supply. The window rows at every corner come with the loop work (``signoff/pending``).
+     - Two static master-slave flip-flops clocked by RO, cleared while GATE is high, with the first
+       master kept set when the ring is frozen low.
+     - Rows qe_least and qe_span. ``benches/sequencer.sp``: one pulse in every cycle at the three
+       corners.
+   * - R4
+     - The captured code lines are dynamic, and closed capture latches flipped in simulation.
+     - serious
+     - Static capture bits whose feedback inverter never switches. Ripple settles, then the load,
+       then a gap of about 1 ns, then the counter reset, each timed by a weak NMOS on a gate
+       capacitor so that the delays follow the transistor corner.
+     - Rows undecided and window. ``benches/counter.sp``: 36 captures right at the three corners
+       and at ss with passives low, reset over by CLK + 9.7 ns at the slowest.
+   * - R5
+     - Whole-circuit runs cost about 28 CPU-s a cycle on a quiet machine, and T_H came out 0.7 % long
+       against a converged reference.
+     - serious
+     - ``make converge`` compares the bench settings with a 0.1 ns reference. The cost is not cut to
+       12 CPU-s a cycle (signoff/pending, ``sim_settings``).
+     - ``make converge``, recorded in the README.
+   * - R6
+     - The whole-circuit benches never ran outside tt.
+     - serious
+     - Not fixed. A whole-circuit cycle still costs several times the budget, so CI runs them at tt.
+     - signoff/pending, ``all_corners``.
+   * - R7
+     - The whole-circuit decks were Python strings.
+     - minor
+     - One plain deck, ``benches/ragtimecap.sp``, with parameters for capacitance, trim codes, supply
+       ramp, electrode events and simulator settings. The benches write its parameters and run it.
+     - None needed.
 
-R4 is fixed only in part. With the static register, CI run ``ci-264c4d0`` still shows four wrong codes
-in the averaged function cycles and one in the shorted over-range run. Reruns with the counter saved trace
-three of the four looked at to closed latches that flip in the one simulation step in which the load ends
-and the counter reset starts one NOR delay later, and one to a ring edge that completes after the freeze
-and ripples into the open load. The order of the frozen window that P4 asks for (ripple settled, capture,
-then reset, with about 1 ns between load end and reset start) is not built yet (``signoff/pending``, key
-capture_order; ``doc/failures/counter-capture-glitches.md``).
+Review of the revised plan
+--------------------------
+
+A second reviewer read the specification and the revised plan, by reading and calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - A buffer that starts above its trip point is never reset, so it counts as done at once in every
+       cycle.
+     - serious
+     - At the CLK fall any buffer whose OUT is high is reset.
+     - ``startup`` bench, run ``tripped`` (every buffer charged past its trip point), and the stuck
+       count over its last 10 cycles.
+   * - P2
+     - The QE row and the T_0 margin leave out the detector's own delay, and short stores of about
+       1.5 ns were never tested.
+     - serious
+     - QE is judged by its least value and its span. The T_0 chain ends in a replica of the ring's
+       RO taps and the detector's flip-flop.
+     - Rows qe_least and qe_span. ``benches/sequencer.sp``: T_0 - T_Qm,max of 0.60, 0.43 and 0.76 T_H at
+       tt, ss and ff. ``gdb`` bench: a store of 0.15 T_off, rows gdb1_short to gdb3_short.
+   * - P3
+     - The CI budget does not close, and equal counts per cycle are the wrong convergence test.
+     - serious
+     - The convergence check compares T_H, T_L, T_in, the loop fit and the mean code. The project rows
+       come from the function runs.
+     - ``make converge``. CPU-s a cycle and CI wall time in the README.
+   * - P4
+     - A ±10 % band on T_H is impossible, and the frozen window is shortest at ss 1.62 V 0 C with
+       passives low.
+     - serious
+     - The gain is judged as a ratio (gain_spread). The wait t_d is one ring period longer, made of
+       ring stages.
+     - Row window. ``benches/counter.sp`` at ss with passives low: reset over 1.27 ns before CLK + 11 ns.
+       ``benches/sequencer.sp``: earliest release 16.8, 20.6 and 13.8 ns after the CLK rise at tt, ss and ff.
+   * - P5
+     - The model error budget does not close against the (4 d1 - d4)/3 row.
+     - minor
+     - Not built yet: the model comes later (signoff/pending, ``model``).
+     - Trim bench with the model.
+
+Cases of a second review of the plan
+------------------------------------
+
+Two more cases were found by reading. Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - If GDB1 and GDB3 never store, the gate is constant at the mean of the correct gate and the
+       converter is only first order, yet every locked row passes.
+     - serious
+     - The loop row fits each gate on the last two QE pulses and needs a slope of 1 ± 0.05.
+     - Row loop from the ``function`` runs. It reads 0.890 at tt (hand run ``val_loop``), so the
+       loop is not yet good enough for the planted fault that ties the store window shut, nor for the
+       mismatch run (signoff/pending, ``loop``, ``loop_mismatch``).
+   * - S2
+     - The noise budget averages flicker noise as if it were white, so a part can miss 56 dB while the
+       model reports about 62 dB.
+     - serious
+     - Not built yet. Each .noise density is to be integrated below and above 2 kHz, the low part
+       given to the model as slow correlated noise, and the in-band total budgeted below 0.1 ns rms
+       at T_H = 4 ns.
+     - signoff/pending, ``model``.

@@ -73,17 +73,37 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends gdb_ctrl_slowinv
 
-* copy of the ring's output buffer
-.subckt gdb_ctrl_schmitt A Y VDD VSS
-XMP1 SP A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 ST A SP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP3 SP ST VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN1 SN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN2 ST A SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN3 SN ST VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPO Y ST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO Y ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends gdb_ctrl_schmitt
+* the ring's tap inverter, which reads a stage ramp
+.subckt gdb_ctrl_tap A Y VDD VSS
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gdb_ctrl_tap
+
+* ring stage replica
+* A copy of gsro_stage, device for device, so that the T_0 chain and the wait follow the ring's
+* stage delay over corners. tests/test_netlists.py checks that the two stay identical.
+.subckt gdb_ctrl_stage IN OUT RUN RUNB FAST FASTB VBP VBN VDD VSS
+
+* sense the input
+XMPA X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ same inverter as the loop tap
+XMNA X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long for a soft clear, which costs the simulator far fewer iterations
+
+* starved current
+* The run and fast switches are PMOS with their gates at VSS, so PJ rests about one PMOS
+* threshold above VSS while OUT ramps below it. The sources then stay saturated and their
+* drain capacitance stays off OUT for the whole ramp.
+XMPF PF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.2 l=2 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ 1.65 bias units, about 8 uA
+XMPS PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slow current, about 1/32 of the fast one
+XMPT PJ FASTB PF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD VSS RUN PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same size as XMPG, so PJ keeps its level while frozen
+XMPG OUT RUNB PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* load
+* Gate oxide over an inverted channel moves about 4 % over the corners, against 15 to 20 % for
+* a small MIM capacitor, and the electrode does not move at all.
+XML OUT VDD OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.84 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends gdb_ctrl_stage
 
 .subckt gdb_ctrl CLK OUT1 OUT2 OUT3 QE VBP VBN EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS
 
@@ -102,18 +122,17 @@ Xr2b D2 W2C CLKB OUT2 RST2B VDD VSS gdb_ctrl_aoi22
 Xr2 RST2B RST2 VDD VSS gdb_ctrl_inv
 
 * rest of the wait in ring stages
-* The wait runs on past the reset by one ring period, so the second buffer's reset is over
-* long before its store starts, and the earliest release follows T_H.
-Xtd1 W2C TD1 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xtd2 TD1 TD2 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xtd3 TD2 TD3 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xtd4 TD3 TD4 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xtd5 TD4 TD5 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xtd6 TD5 TD6 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+* A ring stage delays only a rising input, by one ramp, and clears at once on a falling one, so the
+* chain takes the delayed phase W2B. Three stages make the wait about one ring period longer, so the
+* second buffer's reset is over long before its store starts, and the earliest release follows T_H.
+Xtd1 W2B TD1 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xtd2 TD1 TD2 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xtd3 TD2 TD3 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xtdb TD3 TDB VDD VSS gdb_ctrl_inv
 
 * end the wait with the phase
 * The undelayed phase gates the wait, so the wait drops at the clock fall with no glitch on EN1 and EN3.
-Xd2d D2B TD6 D2D VDD VSS gdb_ctrl_nor2
+Xd2d D2B TDB D2D VDD VSS gdb_ctrl_nor2
 Xd2db D2D D2DB VDD VSS gdb_ctrl_inv
 XCD2D D2D VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
@@ -145,25 +164,21 @@ Xqs QE D3 CLKI QS QSB VDD VSS gdb_ctrl_latch
 Xqd QEB QS CLKI QD QDB VDD VSS gdb_ctrl_latch
 
 * T_0 from the release in ring stages
-Xt0in D3 T0IN VDD VSS gdb_ctrl_inv
-Xt01 T0IN T01 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt02 T01 T02 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt03 T02 T03 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt04 T03 T04 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt05 T04 T05 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt06 T05 T06 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt07 T06 T07 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt08 T07 T08 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt09 T08 T09 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt10 T09 T10 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt11 T10 T11 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt12 T11 T12 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt13 T12 T13 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt14 T13 T14 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
-Xt15 T14 T15 VDD VSS VDD VSS VBP VBN VDD VSS gsro_stage
+* The release is the rise of D3, which the stages delay by one ramp each.
+Xt01 D3 T01 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt02 T01 T02 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt03 T02 T03 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt04 T03 T04 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt05 T04 T05 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt06 T05 T06 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt07 T06 T07 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt08 T07 T08 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt09 T08 T09 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+Xt10 T09 T10 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
 
-* replica of the ring buffer and the detector's flip-flop
-Xt0ro T15 T0RO VDD VSS gdb_ctrl_schmitt
+* replica of the ring's RO taps and the detector's flip-flop
+Xt0ra T10 T0RA VDD VSS gdb_ctrl_tap
+Xt0ro T0RA T0RO VDD VSS gdb_ctrl_inv
 Xt0 T0RO D3 CLKI T0D T0DB VDD VSS gdb_ctrl_latch
 
 * store window of the first and third buffers

@@ -1,6 +1,6 @@
 * Gated switched-ring oscillator
 
-* ring stage, also used by the T_0 replica chain
+* ring stage, copied by gdb_ctrl for its delay chains
 * A stage holds OUT at VSS while IN is below the inverter threshold and ramps it with the
 * starved current once IN crosses it, so a rising edge takes C V_M / I and a falling one a few
 * gate delays. VBN is not used; the pin stays so that existing instances remain valid.
@@ -24,7 +24,7 @@ XMPG OUT RUNB PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * load
 * Gate oxide over an inverted channel moves about 4 % over the corners, against 15 to 20 % for
 * a small MIM capacitor, and the electrode does not move at all.
-XML OUT VDD OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XML OUT VDD OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.84 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gsro_stage
 
 .subckt gsro TIN GATE VBP VBN RO VDD VSS

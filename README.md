@@ -25,18 +25,18 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
-behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). They were made by CI run `ci-264c4d0`, `bash .ci/run` with an empty HOME on a clean clone
-of commit 264c4d0 on 2026-12-21 (exit 0, SIGNOFF OPEN, 68 minutes of wall time on 8 cores beside three low-priority hand runs, 4,084 s in the
-spec check). Its function, start-up and over-range code streams and its power figure at tt are identical
-to those of `sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four
-benches, run together before that commit with the same files. The block rows (ctc, trim_range, gdb)
-repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
+behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c, res and cap
+high) and ff (ff_1v98_85c, res and cap low). Block rows are `signoff sim` runs of the benches at each corner on
+2026-12-21 (`val_gdb_*` for the gdb rows; the CTC blocks did not change since CI run `ci-264c4d0`, whose
+ctc and trim_range figures are repeated). The whole-circuit benches run at tt only in CI; their tt
+figures for the rebuilt circuit are in the section below, from the first CI run of this circuit.
+The ss and ff figures of the whole circuit come from 7-cycle hand runs (`all_ss`, `all_ff`), which
+CI does not repeat.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 1.65 % | not run | not run | met at tt; ss and ff pending (not run in CI) |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.30 % | not run | not run | met at tt |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | see below | not run | not run | tt in CI; ss and ff pending (not run in CI) |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | see below | not run | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -44,62 +44,82 @@ repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
 | offset_trim_step | 0.25 % FS | 0.117 % | 0.142 % | 0.088 % | met |
 | gain_trim_range | at least 15 % FS | 16.10 % | 16.24 % | 16.10 % | met |
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
-| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
-| power: 5 pF, 40 cycles | 340 uW | 113.9 uW | | | met |
-| startup | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending (not run in CI) |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 87 shorted, 0 cycles | | | 10 pF and recovery met; short pending: a simulated latch flip |
+| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | 0.154, 0.183, 0.150 % | 0.091, 0.088, 0.130 % | met on the schematic, extracted core pending |
+| gdb1_short to gdb3_short (project): store of 0.15 T_off | 1 % of T_off | 0.100, 0.111, 0.104 % | 0.112, 0.124, 0.110 % | 0.101, 0.107, 0.111 % | met on the schematic |
+| power: 5 pF, 40 cycles | 340 uW | see below | | | |
+| startup: ramp, random state, every buffer tripped | 10 cycles | see below | not run | not run | ss and ff pending |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | see below | | | |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.890 at 4.5 pF (hand run `val_loop`, 20 cycles) | not run | not run | pending |
+| qe_least, qe_span, stuck, undecided, window, gain_spread, offset_spread (project) | | see below | not run | not run | ss and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The code lines are static, so no code bit is left undecided. With the earlier whole-circuit settings (chgtol
-1e-14) closed capture latches changed state within one unchecked 0.5 ns time step of the simulation in a few
-cycles of every run, although the counter counted every ring edge, and function_tt read 7.68 % FS in CI run
-`ci-25dd7c2`. chgtol 1e-15 puts the ring's capacitors under truncation-error control, so the steps shorten
-at every ring edge, where the counter and the latches switch. Flips are now rarer but not gone: in
-`sim-chgtol-1e-15`, 5 of 250 function codes stand outside their run's spread (30 among 21 to 24 at 0.5 pF in
-a settling cycle, 31 among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4.5 pF),
-and one of the nine held codes with the electrode shorted reads 87. Reruns with the counter saved show two
-causes: in three of the four cases looked at, closed capture latches flip in the one time step in which the
-load ends and the counter reset starts, one NOR delay later; in the fourth, a ring edge that completes after
-the freeze ripples through the counter while the load is open. Both point to the order of the frozen window
-(about 1 ns between load end and reset start, and the load after the ripple has settled), which is not built
-yet. The run means are 17.375, 22.325, 27.350, 56.625 and 60.700 at 0, 0.5, 1, 4 and 4.5 pF. Dropping the
-three codes more than 5 from their run's median leaves 56.684 at 4 pF and 61.487 at 4.5 pF and a tracking of
-0.28 % FS; that analysis is not a sign-off figure (`doc/failures/counter-capture-glitches.md`). A1 and A4
-stay at their provisional values until a run without flips sets them.
+The converter was rebuilt block by block since the previous CI run (`ci-264c4d0`), so the A1 and A4
+targets were set again, provisionally, from the 7-cycle tt hand runs `all_tt` at 1 and 4 pF: A1 = 21.67
+and A4 = 47.17. They must be set again from a 50-cycle tt function run of this circuit.
+
+- The ring is a ramp-and-clear ring. Each stage holds its output at VSS while its input is low and
+  charges it with an l=2 copy of the bias unit once the input crosses the inverter threshold. The load
+  is gate oxide, which moves about 4 % over corners. In 7-cycle whole-circuit hand runs at 1 and 4 pF
+  (`all_tt`, `all_ss`, `all_ff`), D(4 pF) - D(1 pF) is 25.5 at tt, 23.5 at ss (-7.8 %) and 25.7 at ff
+  (+0.7 %), against a gain trim of -16 to +24 %. T_H is not proportional to VDD, and in the whole
+  circuit it is 6.46 ns at tt against 5.03 ns for the ring alone.
+- QE comes from two static flip-flops clocked by RO and cleared while GATE is high. Every buffer reset
+  is a fixed pulse timed from the buffer's own phase latch, and at the CLK fall a buffer whose output is
+  high is reset. The T_0 chain and one ring period of the wait t_d are copies of the ring stage.
+- The counter loads its static capture register after the ripple has settled, then leaves about 1 ns
+  before the counter reset. Its delays are weak NMOS devices on gate capacitors, so they follow the
+  transistor corner.
+- The second-order loop fit reads a slope of 0.890 at 4.5 pF and tt in a 20-cycle run (`val_loop`), and
+  0.747 to 0.907 over four mismatch seeds, below the 1 ± 0.05 of the loop row. The sequencer bench `benches/sequencer.sp` reads 0.85, 0.80 and 0.89 at tt, ss and
+  ff (20 cycles each, hand runs `seq_*`), so the cause lies in the ring, QE and buffer blocks and not in
+  the CTC. It is not found yet (`doc/failures/ctrl-loop-fit-slope.md`).
+
+### Convergence check
+
+`make converge` runs 5 cycles at 4.5 pF at tt with the bench settings and with a reference (0.1 ns
+step cap, reltol 1e-4, trtol 1, chgtol 1e-16) and compares what the model will take from a run. Its
+only recorded run, `converge-e0e75f5`, is of the circuit before the blocks were rebuilt (the ring,
+QE, sequencer and counter of commit e0e75f5), on 2026-12-21:
+
+```
+figure            bench    reference   difference    allowed
+T_H              4.8810       4.8741     +0.141 %      0.5 %
+T_L            155.2899     156.1186     -0.531 %      1.0 %
+T_in           293.2345     293.3324    -0.098 ns     0.2 ns
+slope            0.9601       0.9503       +0.010       0.05
+intercept       15.0156      15.0159    -0.000 ns     0.3 ns
+code            61.7500      61.7500       +0.000        0.3
+converge: PASS
+```
+
+The reference took 3,193 s of analysis and the bench run 285 s (49.6 s a cycle, with about ten runs
+sharing eight cores). The check was not repeated on the rebuilt circuit.
 
 ### Simulation cost
 
-The first 5-cycle whole-circuit run at 4.5 pF (tt, 549 MOSFETs, 0.2 ns maximum step, hand run
-`five_s02`) cost 131 CPU seconds a cycle, against a budget of 5. The counter was rewritten with 116
-instead of 173 MOSFETs and softer edges, the T_0 chain went from fifteen starved stages to five replica
-stages, runs start from rest under a supply ramp instead of solving an operating point, and the
-tolerances were loosened to reltol 2e-3 with a 0.5 ns maximum step. A cycle then cost 44 CPU seconds at
-0 pF and 72 at 4.5 pF (4-cycle hand runs `dbg_new0` and `dbg_new45`), still far over the budget. CI
-therefore runs the whole-circuit benches at tt only, and `make whole BENCH=... CORNER=...` runs the other
-corners. CI run `ci-b694a0c` took 75 minutes of wall time on 8 cores (4,382 s in the spec check), with
-helper simulations sharing the machine for its first 50 minutes.
+Every whole-circuit run logs its ngspice analysis time, time points and Newton iterations a point.
+The cost of a cycle depends strongly on how many runs share the machine, so each figure below names
+its run and its company. None was taken on a quiet machine.
 
-The static capture register takes the counter from 116 to 163 MOSFETs. Every whole-circuit run now logs its
-ngspice analysis time, time points and Newton iterations a point. In CI run `ci-25dd7c2`, with ten whole-circuit
-runs sharing eight cores, a 1 us cycle took 64, 67 and 71 s at 0, 0.5 and 1 pF, 93 and 95 s at 4 and 4.5 pF
-(about 2,200 time points a cycle, 4.6 to 7.6 Newton iterations a point), 108 s in the 4.5 pF start-up runs and
-133 s in the over-range runs. Hand runs of the same decks with eight runs sharing eight cores took 48 s a cycle
-at 0.5 pF (22 cycles, run `e05`) and 66 s at 4.5 pF (14 cycles, run `x0`). CI run `ci-25dd7c2` took 81 minutes
-of wall time on 8 cores with nothing else running (4,824 s in the spec check), and its verdict was SIGNOFF OPEN.
+| run | circuit | runs sharing 8 cores | 0.5 or 1 pF | 4 or 4.5 pF | Newton iterations a point |
+|---|---|---|---|---|---|
+| `short_before` (12 cycles) | before the rebuild | about 6 | 25.8 s (0.5 pF) | 44.4 s (4.5 pF) | 4.0, 5.6 |
+| `short_ring` (6 cycles) | new ring | about 6 | 26.7 s (0.5 pF) | 36.5 s (4.5 pF) | 3.4, 4.2 |
+| `rc_tt` (7 cycles) | new ring and counter | about 7 | 22.3 s (1 pF) | 33.7 s (4 pF) | 3.7, 4.4 |
+| `all_tt` (7 cycles) | every block rebuilt | about 9 | 46.5 s (1 pF) | 63.8 s (4 pF) | 3.8, 4.6 |
+| `val_loop` (20 cycles) | every block rebuilt | 17 | | 122 to 127 s (4.5 pF) | 4.3, 4.4 |
 
-The whole-circuit settings are now reltol 2e-3, abstol 1e-10, chgtol 1e-15 and vntol 1e-4 with a 0.5 ns
-maximum step. In CI run `ci-264c4d0`, with ten whole-circuit runs sharing eight cores, a 1 us cycle took 53.2,
-57.4 and 60.7 s at 0, 0.5 and 1 pF, 77.5 and 80.3 s at 4 and 4.5 pF (2,400 to 3,100 time points a cycle, 3.7
-to 5.4 Newton iterations a point), 99 and 100 s in the start-up runs and 117 s in the over-range runs: 8 to
-17 % less than with chgtol 1e-14 in `ci-25dd7c2`, with more time points and fewer iterations a point, and the
-CI run took 68 instead of 81 minutes. In 5-cycle hand runs at 4.5 pF, six sharing eight cores, chgtol 1e-16
-with trtol 1 cost 193 s a cycle, three times as much (runs e1 and e2 in
-`doc/failures/counter-capture-glitches.md`). A fast-running ring with its Schmitt trigger, simulated alone,
-takes 9.6 Newton iterations a point, and 4.9 with the trigger's two feedback devices removed (a diagnostic
-run, not the design), so the Schmitt trigger is where the next cut in cost lies. The cost is still about seven
-times the 12 CPU-s a cycle at 4.5 pF that every whole-circuit bench at every corner in CI would need.
+The ring cut the Newton iterations a point from 5.6 to 4.2 at 4.5 pF, and with them about a fifth of
+the cost. The rebuilt QE detector and sequencer add 146 MOSFETs (117 of them in the 13 ring-stage copies
+of the T_0 chain and the wait) and 10 small MIM capacitors on latch and enable nodes, which keep
+closed latches from flipping within an unchecked step. The whole circuit now has 664 MOSFETs against
+513, and the runs with every block rebuilt cost more than those before. A 2 ns step cap cost more and broke the simulated counter and loop
+(`doc/failures/wholecircuit-long-steps.md`), and reltol 3e-3, abstol 1e-9, vntol 1e-3 or a 1 ns cap
+saved nothing in 5-cycle runs (`sweep2`). A cycle at 4.5 pF still costs several times the budget of
+12 CPU-s, so CI runs the whole-circuit benches at tt only and the other corners stand in
+signoff/pending.
 
 ## Pins
 
@@ -116,14 +136,18 @@ times the 12 CPU-s a cycle at 4.5 pF that every whole-circuit bench at every cor
 ## Using the repository
 
 The circuits are hand-written SPICE in `spice/`, one block per file, and `spice/ragtimecap.spice`
-wires them. Benches are plain ngspice decks in `benches/`, and the whole-circuit benches are short
-Python scripts that write and run ngspice decks. You need ngspice, Python 3 and the sky130A PDK under
+wires them. Benches are plain ngspice decks in `benches/`. The whole circuit is one plain deck,
+`benches/ragtimecap.sp`, with parameters for the electrode, the trim codes, the supply ramp, electrode
+events and the simulator settings. The whole-circuit benches (`function`, `startup`, `power`,
+`overrange`, `loop`, `trim`) are short Python scripts that write its parameters, run it side by side
+with one ngspice thread each, and read its waves. You need ngspice, Python 3 and the sky130A PDK under
 `PDK_ROOT`.
 
 On a fresh machine, these two commands do the set-up and the work:
 
 ```
 make run-tt     # whole circuit at typical, prints the code stream at each capacitance
+make converge   # bench settings against a 0.1 ns reference, 5 cycles at 4.5 pF, outside CI
 bash .ci/run    # installs what is missing and runs the tests (make check)
 ```
 

@@ -3,8 +3,9 @@
 ragtimecap measures the capacitance of a grounded electrode of 0 to 5 pF and gives a 7-bit count every
 cycle of its 1 MHz clock. The electrode, the pin and a trimmable capacitor bank are charged by a
 cascoded PMOS current of about 22 uA from the rising clock edge until a Schmitt trigger trips. That
-input time runs a three-stage current-starved ring oscillator fast, and the rest of the period runs it
-at 1/32 of that speed. A ripple counter counts the ring's rising edges. The ring's phase left at the
+input time runs a three-stage ring oscillator fast, and the rest of the period runs it about 35 times
+slower. Each ring stage holds its output low until its input crosses an inverter threshold and then
+charges it with a copy of the bias unit, so the ring period follows the charging current. A ripple counter counts the ring's rising edges. The ring's phase left at the
 end of a cycle is the quantization residue. Three gated-delay buffers store the last two residues as
 capacitor voltages and play them back as the length of the next cycle's gate, during which the ring is
 frozen, so the count is shaped to second order. The code is a second-order noise-shaped measure of
@@ -25,9 +26,10 @@ the input time, and its mean over many cycles is linear in capacitance.
 | event | time after the clock rise |
 |---|---|
 | ring frozen (GATE high), charging starts (TIN high) | about 1 ns |
-| count loaded into the static capture register | 3 to 4.5 ns |
-| counter cleared | 4.5 to 6.5 ns |
-| ring released (GATE low) | 10 to 30 ns, set by the stored residues |
+| last ring edge has rippled through the counter | 2.8 to 4 ns |
+| count loaded into the static capture register | 3 to 6.4 ns |
+| counter cleared | 4.8 to 9.7 ns |
+| ring released (GATE low) | 14 to 30 ns, set by the stored residues |
 | input time ends (TIN low) | 65 ns at 0 pF to 290 ns at 5 pF (tt, mid codes) |
 | CODE valid | from 30 ns to 3 ns after the next clock rise |
 
@@ -48,18 +50,18 @@ The trim procedure is in `doc/trim_procedure.md`.
 
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
-behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c) and ff
-(ff_1v98_85c). They were made by CI run `ci-264c4d0`, `bash .ci/run` with an empty HOME on a clean clone
-of commit 264c4d0 on 2026-12-21 (exit 0, SIGNOFF OPEN, 68 minutes of wall time on 8 cores beside three low-priority hand runs, 4,084 s in the
-spec check). Its function, start-up and over-range code streams and its power figure at tt are identical
-to those of `sim-chgtol-1e-15`: `signoff sim signoff/ragtimecap.toml BENCH --corner tt` for those four
-benches, run together before that commit with the same files. The block rows (ctc, trim_range, gdb)
-repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
+behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c, res and cap
+high) and ff (ff_1v98_85c, res and cap low). Block rows are `signoff sim` runs of the benches at each corner on
+2026-12-21 (`val_gdb_*` for the gdb rows; the CTC blocks did not change since CI run `ci-264c4d0`, whose
+ctc and trim_range figures are repeated). The whole-circuit benches run at tt only in CI; their tt
+figures for the rebuilt circuit are in the section below, from the first CI run of this circuit.
+The ss and ff figures of the whole circuit come from 7-cycle hand runs (`all_ss`, `all_ff`), which
+CI does not repeat.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 1.65 % | not run | not run | met at tt; ss and ff pending (not run in CI) |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.30 % | not run | not run | met at tt |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | see below | not run | not run | tt in CI; ss and ff pending (not run in CI) |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | see below | not run | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -67,27 +69,34 @@ repeat the worst and least figures of the earlier CI run `ci-25dd7c2`.
 | offset_trim_step | 0.25 % FS | 0.117 % | 0.142 % | 0.088 % | met |
 | gain_trim_range | at least 15 % FS | 16.10 % | 16.24 % | 16.10 % | met |
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
-| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | | | met on the schematic, extracted core pending |
-| power: 5 pF, 40 cycles | 340 uW | 113.9 uW | | | met |
-| startup | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending (not run in CI) |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 87 shorted, 0 cycles | | | 10 pF and recovery met; short pending: a simulated latch flip |
+| gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | 0.154, 0.183, 0.150 % | 0.091, 0.088, 0.130 % | met on the schematic, extracted core pending |
+| gdb1_short to gdb3_short (project): store of 0.15 T_off | 1 % of T_off | 0.100, 0.111, 0.104 % | 0.112, 0.124, 0.110 % | 0.101, 0.107, 0.111 % | met on the schematic |
+| power: 5 pF, 40 cycles | 340 uW | see below | | | |
+| startup: ramp, random state, every buffer tripped | 10 cycles | see below | not run | not run | ss and ff pending |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | see below | | | |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.890 at 4.5 pF (hand run `val_loop`, 20 cycles) | not run | not run | pending |
+| qe_least, qe_span, stuck, undecided, window, gain_spread, offset_spread (project) | | see below | not run | not run | ss and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The code lines are static, so no code bit is left undecided. With the earlier whole-circuit settings (chgtol
-1e-14) closed capture latches changed state within one unchecked 0.5 ns time step of the simulation in a few
-cycles of every run, although the counter counted every ring edge, and function_tt read 7.68 % FS in CI run
-`ci-25dd7c2`. chgtol 1e-15 puts the ring's capacitors under truncation-error control, so the steps shorten
-at every ring edge, where the counter and the latches switch. Flips are now rarer but not gone: in
-`sim-chgtol-1e-15`, 5 of 250 function codes stand outside their run's spread (30 among 21 to 24 at 0.5 pF in
-a settling cycle, 31 among 26 to 29 at 1 pF, 48 and 63 among 55 to 59 at 4 pF, 30 among 60 to 63 at 4.5 pF),
-and one of the nine held codes with the electrode shorted reads 87. Reruns with the counter saved show two
-causes: in three of the four cases looked at, closed capture latches flip in the one time step in which the
-load ends and the counter reset starts, one NOR delay later; in the fourth, a ring edge that completes after
-the freeze ripples through the counter while the load is open. Both point to the order of the frozen window
-(about 1 ns between load end and reset start, and the load after the ripple has settled), which is not built
-yet. The run means are 17.375, 22.325, 27.350, 56.625 and 60.700 at 0, 0.5, 1, 4 and 4.5 pF. Dropping the
-three codes more than 5 from their run's median leaves 56.684 at 4 pF and 61.487 at 4.5 pF and a tracking of
-0.28 % FS; that analysis is not a sign-off figure (`doc/failures/counter-capture-glitches.md`). A1 and A4
-stay at their provisional values until a run without flips sets them.
+The converter was rebuilt block by block since the previous CI run (`ci-264c4d0`), so the A1 and A4
+targets were set again, provisionally, from the 7-cycle tt hand runs `all_tt` at 1 and 4 pF: A1 = 21.67
+and A4 = 47.17. They must be set again from a 50-cycle tt function run of this circuit.
+
+- The ring is a ramp-and-clear ring. Each stage holds its output at VSS while its input is low and
+  charges it with an l=2 copy of the bias unit once the input crosses the inverter threshold. The load
+  is gate oxide, which moves about 4 % over corners. In 7-cycle whole-circuit hand runs at 1 and 4 pF
+  (`all_tt`, `all_ss`, `all_ff`), D(4 pF) - D(1 pF) is 25.5 at tt, 23.5 at ss (-7.8 %) and 25.7 at ff
+  (+0.7 %), against a gain trim of -16 to +24 %. T_H is not proportional to VDD, and in the whole
+  circuit it is 6.46 ns at tt against 5.03 ns for the ring alone.
+- QE comes from two static flip-flops clocked by RO and cleared while GATE is high. Every buffer reset
+  is a fixed pulse timed from the buffer's own phase latch, and at the CLK fall a buffer whose output is
+  high is reset. The T_0 chain and one ring period of the wait t_d are copies of the ring stage.
+- The counter loads its static capture register after the ripple has settled, then leaves about 1 ns
+  before the counter reset. Its delays are weak NMOS devices on gate capacitors, so they follow the
+  transistor corner.
+- The second-order loop fit reads a slope of 0.890 at 4.5 pF and tt in a 20-cycle run (`val_loop`), and
+  0.747 to 0.907 over four mismatch seeds, below the 1 ± 0.05 of the loop row. The sequencer bench `benches/sequencer.sp` reads 0.85, 0.80 and 0.89 at tt, ss and
+  ff (20 cycles each, hand runs `seq_*`), so the cause lies in the ring, QE and buffer blocks and not in
+  the CTC. It is not found yet (`doc/failures/ctrl-loop-fit-slope.md`).

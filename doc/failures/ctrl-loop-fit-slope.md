@@ -28,3 +28,16 @@ root of 18), against a row of ±0.05.
 Still open. Feeding the T_0 chain from its own RC-filtered copy of VBP (a kit poly resistor and a MIM) would
 keep the store's kick out of T_0, and a run at the reference tolerances would show how much of the rest is the
 simulator.
+
+## With the ramp-and-clear ring
+
+The ring was then rebuilt, and the T_0 chain and the wait were remade from copies of its new stage (ten
+stages for T_0, three for one ring period of t_d). Hand runs `seq_tt`, `seq_ss` and `seq_ff` of the same
+bench read slopes of 0.846, 0.803 and 0.889 with residuals of 0.38, 0.40 and 0.37 ns, while QE, the resets
+and T_0 - T_Qm,max (0.60, 0.43 and 0.76 T_H) pass. With eight T_0 stages T_0 - T_Qm,max was only 0.16 T_H
+at tt and the gate lost its store in several ss cycles, which is why there are ten.
+
+A first attempt to keep the store's kick out of T_0 gave the thirteen delay stages their own bias line,
+VBP through a long-channel PMOS into a 1 pF gate capacitor (run `seqf_tt`). The gate was then never released.
+That run was not traced, so the cause is not known; the filtered line starting at 0 V under the supply ramp
+is one candidate. It was not pursued further.
