@@ -26,17 +26,20 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c, res and cap
-high) and ff (ff_1v98_85c, res and cap low). Block rows are `signoff sim` runs of the benches at each corner on
-2026-12-21 (`val_gdb_*` for the gdb rows; the CTC blocks did not change since CI run `ci-264c4d0`, whose
-ctc and trim_range figures are repeated). The whole-circuit benches run at tt only in CI; their tt
-figures for the rebuilt circuit are in the section below, from the first CI run of this circuit.
+high) and ff (ff_1v98_85c, res and cap low). The tt figures and the block rows at tt are CI run `ci-910ff64`, `bash .ci/run` with an empty HOME
+on a clean clone of commit 910ff64 on 2026-12-21. It took 56 minutes of wall time on 8 cores (3,332 s
+in the spec check) and ended SIGNOFF FAIL, because function_tt and overrange_10p are missed and are
+not on the pending list: single codes far from their neighbours (`doc/failures/counter-flips-whole-circuit.md`).
+The gdb rows at ss and ff are `signoff sim` runs of the same files (`val_gdb_*`); the CTC blocks did not
+change since CI run `ci-264c4d0`, whose ctc and trim_range figures at ss and ff are repeated. The
+whole-circuit benches run at tt only in CI.
 The ss and ff figures of the whole circuit come from 7-cycle hand runs (`all_ss`, `all_ff`), which
 CI does not repeat.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | see below | not run | not run | tt in CI; ss and ff pending (not run in CI) |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | see below | not run | not run | |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 4.83 % | not run | not run | missed at tt (code glitches); ss and ff pending |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 2.84 % | not run | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -46,11 +49,15 @@ CI does not repeat.
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
 | gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | 0.154, 0.183, 0.150 % | 0.091, 0.088, 0.130 % | met on the schematic, extracted core pending |
 | gdb1_short to gdb3_short (project): store of 0.15 T_off | 1 % of T_off | 0.100, 0.111, 0.104 % | 0.112, 0.124, 0.110 % | 0.101, 0.107, 0.111 % | met on the schematic |
-| power: 5 pF, 40 cycles | 340 uW | see below | | | |
-| startup: ramp, random state, every buffer tripped | 10 cycles | see below | not run | not run | ss and ff pending |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | see below | | | |
-| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.890 at 4.5 pF (hand run `val_loop`, 20 cycles) | not run | not run | pending |
-| qe_least, qe_span, stuck, undecided, window, gain_spread, offset_spread (project) | | see below | not run | not run | ss and ff pending |
+| power: 5 pF, 40 cycles | 340 uW | 203.5 uW | | | met |
+| startup: ramp, random state, every buffer tripped | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 44 at 10 pF, 127 shorted, 0 cycles | | | 10 pF missed (code glitch) |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.754 at 0.5 pF, 0.852 at 4.5 pF | not run | not run | pending |
+| loop_residual (project) | 0.5 ns | 0.457 ns | not run | not run | ss and ff pending |
+| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.065, 0.902 T_H | not run | not run | ss and ff pending |
+| stuck, undecided (project) | 0 | 0, 0 | not run | not run | ss and ff pending |
+| window (project) | at least 1 ns | 6.06 ns | not run | not run | ss and ff pending |
+| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | -0.98 %, +5.07 % FS | not run | not run | ss and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
@@ -110,6 +117,7 @@ its run and its company. None was taken on a quiet machine.
 | `rc_tt` (7 cycles) | new ring and counter | about 7 | 22.3 s (1 pF) | 33.7 s (4 pF) | 3.7, 4.4 |
 | `all_tt` (7 cycles) | every block rebuilt | about 9 | 46.5 s (1 pF) | 63.8 s (4 pF) | 3.8, 4.6 |
 | `val_loop` (20 cycles) | every block rebuilt | 17 | | 122 to 127 s (4.5 pF) | 4.3, 4.4 |
+| `ci-910ff64` function (50 cycles) | every block rebuilt | 11 | 46.0 s (0 pF), 48.3 s (0.5 pF), 50.9 s (1 pF) | 65.5 s (4 pF), 65.3 s (4.5 pF) | 3.3 to 4.3 |
 
 The ring cut the Newton iterations a point from 5.6 to 4.2 at 4.5 pF, and with them about a fifth of
 the cost. The rebuilt QE detector and sequencer add 146 MOSFETs (117 of them in the 13 ring-stage copies
