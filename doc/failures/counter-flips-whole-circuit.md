@@ -11,3 +11,11 @@ as its neighbours did, and its gate, QE pulse and frozen window (13.5 ns) were n
 therefore arises in the counter or its capture register within the 0.5 ns steps that the simulator
 takes in the first 30 ns of a cycle, the same class of fault as the earlier capture-latch flips. The
 cause inside the counter is not traced yet, and the rebuilt blocks do not land until it is fixed.
+
+A rerun of the CI deck of the 1 pF run to cycle 18, with the count bits saved (hand run `glitch`, the same
+trajectory, since the run length does not change the steps), reproduces the 15 of cycle 17. In the cycle
+before, the count of 21 is loaded between 4.3 and 4.95 ns after the CLK rise and the counter reads 0 at
+7 ns, but it reads 42 (bits 1, 3 and 5 set) at 10 ns, while the ring is still frozen, and counts on from
+there. The counter is therefore disturbed as its reset is released, which is where the earlier note
+`counter-reset-floating-y.md` saw floating Y nodes left part-way after a sharp RST fall. That is the
+place to look first.
