@@ -170,6 +170,13 @@ def mean_period(cycles, phase):
     return sum(periods) / len(periods)
 
 
+def mean_input_time(cycles):
+    """Mean input time of the given cycles, in seconds."""
+    if not cycles:
+        raise MeasureError("no cycles to average the input time over")
+    return sum(cycle.input_time for cycle in cycles) / len(cycles)
+
+
 def loop_fit(gates, quantizations, first=2):
     """Least-squares fit of T_g[k] on T_Qm[k-1] - T_Qm[k-2] for k from first: slope, intercept, rms residual."""
     first = max(first, 2)
@@ -210,7 +217,7 @@ def run_figures(cycles, codes, first=1):
         raise MeasureError(f"{len(kept)} cycles and {len(codes)} codes are too few or do not match")
     slope, intercept, _ = loop_fit([c.gate for c in cycles], [c.quantization for c in cycles], first + 1)
     return {"T_H": mean_period(kept, "fast"), "T_L": mean_period(kept, "slow"),
-            "T_in": sum(c.input_time for c in kept) / len(kept), "slope": slope, "intercept": intercept,
+            "T_in": mean_input_time(kept), "slope": slope, "intercept": intercept,
             "code": sum(codes[first:]) / len(kept)}
 
 

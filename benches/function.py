@@ -28,7 +28,7 @@ def main():
         means[cx] = measure.mean_code(run.codes, SETTLE)
         timing[cx] = run.timing(setup.vdd, 1)
         kept = timing[cx][SETTLE - 1:]
-        input_ns[cx] = sum(cycle.input_time for cycle in kept) / len(kept) * 1e9
+        input_ns[cx] = cycles.mean_input_time(kept) * 1e9
         wholecircuit.log(f"{cx:g} pF: mean code {means[cx]:.3f}, input time {input_ns[cx]:.2f} ns, "
                          f"codes {' '.join(map(str, run.codes))}")
 

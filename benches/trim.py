@@ -3,6 +3,7 @@
 
 import re
 
+import cycles
 import measure
 import wholecircuit
 
@@ -60,7 +61,7 @@ def slopes(setup):
 def input_ns(run, vdd, settle=10):
     """Mean input time of a run's averaged cycles, in ns."""
     kept = run.timing(vdd, settle)
-    return sum(cycle.input_time for cycle in kept) / len(kept) * 1e9
+    return cycles.mean_input_time(kept) * 1e9
 
 
 def main():

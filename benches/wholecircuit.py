@@ -101,7 +101,7 @@ class Case:
         if self.initial and self.ramp_us > 0:
             raise RunError("start voltages need the supply held from t=0")
         lines += [f".ic v({node})={value:.4f}" for node, value in sorted(self.initial.items())]
-        lines += [f".param {name}={value:g}" for name, value in sorted(self.settings.items())]
+        lines += [f".param {setting}={value:g}" for setting, value in sorted(self.settings.items())]
         return "\n".join(lines) + "\n"
 
 
@@ -136,11 +136,12 @@ def run(setup, name, case):
     if done.returncode != 0 or problems:
         raise RunError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(problems[:2])}; see {folder}/ngspice.log")
     seconds, points, iterations = measure.simulation_cost(done.stdout)
-    simulated_us = sample_times_us(case.cycles)[-1]
+    sample_us = sample_times_us(case.cycles)
+    simulated_us = sample_us[-1]
     log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {points} time points, "
         f"{iterations / points:.1f} Newton iterations a point")
     waves = cycles.read_waves((folder / "waves.txt").read_text(), WAVES)
-    codes, undecided = cycles.sample_codes(waves, [t * 1e-6 for t in sample_times_us(case.cycles)], setup.vdd)
+    codes, undecided = cycles.sample_codes(waves, [t * 1e-6 for t in sample_us], setup.vdd)
     return Run(name, codes, undecided, waves, seconds, case.cycles)
 
 

@@ -255,3 +255,9 @@ def test_late_counter_reset_gives_negative_window():
     waves[cycles.COUNTER_RESET] = square(time, [(100 * NS, 125 * NS), (1100 * NS, 1130 * NS)])
     late = cycles.split_cycles(waves, VDD, 2)
     assert [round(c.window / NS, 2) for c in late] == [-5.0, -4.0]
+
+
+def test_mean_input_time_known_answer(normal):
+    assert cycles.mean_input_time(normal) == pytest.approx(275 * NS, abs=0.01 * NS)
+    with pytest.raises(measure.MeasureError):
+        cycles.mean_input_time([])
