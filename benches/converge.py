@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Convergence check: the bench settings against a fine reference, 5 cycles at 4.5 pF."""
+"""Convergence check: the bench settings against a fine reference, 5 cycles at 4.5 pF.
+
+The runs hold one more cycle, the first, which starts from rest: at 4.5 pF its TIN does not fall
+before the next clock, so every figure is taken over the five cycles after it.
+"""
 
 import cycles
 import wholecircuit
 
 CX_PF = 4.5
-CYCLES = 5
+CYCLES = 6
 REFERENCE = {"step_ns": 0.1, "reltol": 1e-4, "trtol": 1, "chgtol": 1e-16}
 # figure, unit scale, unit, largest difference allowed, relative
 LIMITS = (("T_H", 1e9, "ns", 0.5, True), ("T_L", 1e9, "ns", 1.0, True), ("T_in", 1e9, "ns", 0.2, False),
@@ -14,10 +18,10 @@ LIMITS = (("T_H", 1e9, "ns", 0.5, True), ("T_L", 1e9, "ns", 1.0, True), ("T_in",
 
 def main():
     setup = wholecircuit.Setup()
-    wholecircuit.log(f"converge: {CYCLES} cycles at {CX_PF} pF with the bench settings and with {REFERENCE}")
+    wholecircuit.log(f"converge: {CYCLES} cycles (the first from rest) at {CX_PF} pF with the bench settings and with {REFERENCE}")
     runs = wholecircuit.run_many(setup, {"bench": wholecircuit.Case(CX_PF, CYCLES),
                                          "reference": wholecircuit.Case(CX_PF, CYCLES, settings=REFERENCE)})
-    figures = {name: cycles.run_figures(run.timing(setup.vdd), run.codes) for name, run in runs.items()}
+    figures = {name: cycles.run_figures(run.timing(setup.vdd, 1), run.codes[1:], 0) for name, run in runs.items()}
     for name, run in runs.items():
         wholecircuit.log(f"{name}: codes {' '.join(map(str, run.codes))}, {run.seconds:.0f} s of analysis")
 

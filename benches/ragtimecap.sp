@@ -12,8 +12,11 @@
 * whole-circuit settings
 * chgtol 1e-15 C puts the ring's few-fF nodes under truncation-error control; at the default
 * 1e-14 C closed capture latches flipped inside unchecked steps. vntol 1e-4 V stops Newton from
-* chasing microvolts.
-.param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=7
+* chasing microvolts. Gear integration: with the trapezoidal rule, a counter node left floating as
+* its reset device turned off kept the rule's last step current and jumped by up to 1 V, and the
+* count started from a wrong value (doc/failures/counter-flips-whole-circuit.md). trtol 10 rather
+* than 7 because Gear's error estimate is larger than the trapezoidal rule's at the same step.
+.param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=10
 
 .include header.spice
 .include cells.spice
@@ -89,7 +92,7 @@ CL5 C5 0 10f
 CL6 C6 0 10f
 
 * start from rest with no operating point, the step capped
-.options reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
+.options method=gear reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
 .tran {step_ns*1e-9} {(cycles + 0.8)*1e-6} uic
 
 .control

@@ -73,7 +73,7 @@ class Case:
     events lists (kind, capacitance in pF or 0, start in us, stop in us): an extra electrode
     capacitance switched in, or a short of the electrode, over that window. The deck takes one of each.
     initial maps node names to start voltages (uic, so only with the supply held from t=0).
-    settings overrides the deck's simulator settings (step_ns, reltol, chgtol, trtol).
+    settings overrides the deck's simulator settings (step_ns, reltol, abstol, vntol, chgtol, trtol).
     """
 
     cx_pf: float
