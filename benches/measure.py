@@ -6,12 +6,11 @@ import re
 BITS = 7
 # Full scale spans 0 to 5 pF. The nominal line through the targets A1 = D(1 pF) and A4 = D(4 pF)
 # comes from the typical design at mid trim codes and never changes with corner or trim.
-# These values are provisional. They are the means of cycles 1 to 6 of the 7-cycle tt hand runs all_tt
-# at 1 and 4 pF, made after the ring, QE detector, sequencer and counter were rebuilt, and must be set
-# again from a tt function run of the same circuit.
+# They are the mean codes over cycles 10 to 49 of the function runs at 1 and 4 pF in CI run
+# ci-67b2550 (schematic, tt, Gear's rule at trtol 10).
 SPAN_PF = 5.0
-TARGET_A1 = 21.67
-TARGET_A4 = 47.17
+TARGET_A1 = 22.35
+TARGET_A4 = 49.375
 
 
 class MeasureError(ValueError):

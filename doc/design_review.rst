@@ -124,14 +124,19 @@ this design's.
        then a gap of about 1 ns, then the counter reset, each timed by a weak NMOS on a gate
        capacitor so that the delays follow the transistor corner.
      - Rows undecided and window. ``benches/counter.sp``: 36 captures right at the three corners
-       and at ss with passives low, reset over by CLK + 9.7 ns at the slowest.
+       and at ss with passives low, reset over by CLK + 9.7 ns at the slowest (trapezoidal rule);
+       with Gear's rule at trtol 10, 27 of 27 at the three corners (hand runs ``G10o_*``).
    * - R5
      - Whole-circuit runs cost about 28 CPU-s a cycle on a quiet machine, and T_H came out 0.7 % long
        against a converged reference.
      - serious
-     - ``make converge`` compares the bench settings with a 0.1 ns reference. The cost is not cut to
-       12 CPU-s a cycle (signoff/pending, ``sim_settings``).
-     - ``make converge``, recorded in the README.
+     - ``make converge`` compares the bench settings with a 0.1 ns reference. The whole circuit now
+       integrates with Gear's rule at trtol 10, because the trapezoidal rule made floating counter
+       nodes jump and started counts from wrong values; this reads T_H 3.2 % short of the reference
+       and costs half as much again. Neither the convergence limits nor the cost of 12 CPU-s a cycle
+       are met (signoff/pending, ``sim_settings``).
+     - ``make converge``, recorded in the README; hand runs ``c2_*`` against its reference
+       (``doc/failures/counter-flips-whole-circuit.md``).
    * - R6
      - The whole-circuit benches never ran outside tt.
      - serious

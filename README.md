@@ -26,10 +26,12 @@ next cycle's gate. A sinc3 decimator (not yet built) turns the count into 8 kS/s
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c, res and cap
-high) and ff (ff_1v98_85c, res and cap low). The tt figures and the block rows at tt are CI run `ci-910ff64`, `bash .ci/run` with an empty HOME
-on a clean clone of commit 910ff64 on 2026-12-21. It took 56 minutes of wall time on 8 cores (3,332 s
-in the spec check) and ended SIGNOFF FAIL, because function_tt and overrange_10p are missed and are
-not on the pending list: single codes far from their neighbours (`doc/failures/counter-flips-whole-circuit.md`).
+high) and ff (ff_1v98_85c, res and cap low). The tt figures and the block rows at tt are CI run `ci-67b2550`, `bash .ci/run` with an empty HOME
+on a clean clone of commit 67b2550 on 2026-12-21. It took 65 minutes of wall time on 8 cores (3,823 s
+in the spec check) and ended SIGNOFF OPEN: every row that it did not meet stands in `signoff/pending`.
+The previous run, `ci-910ff64`, had missed function_tt (4.83 % FS) and overrange_10p (44) through
+single codes far from their neighbours, which the trapezoidal rule caused; the whole circuit now
+integrates with Gear's rule (`doc/failures/counter-flips-whole-circuit.md`).
 The gdb rows at ss and ff are `signoff sim` runs of the same files (`val_gdb_*`); the CTC blocks did not
 change since CI run `ci-264c4d0`, whose ctc and trim_range figures at ss and ff are repeated. The
 whole-circuit benches run at tt only in CI.
@@ -38,8 +40,8 @@ CI does not repeat.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 4.83 % | not run | not run | missed at tt (code glitches); ss and ff pending |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 2.84 % | not run | not run | |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | not run | not run | met at tt; ss and ff pending |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % | not run | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -49,22 +51,24 @@ CI does not repeat.
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
 | gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | 0.154, 0.183, 0.150 % | 0.091, 0.088, 0.130 % | met on the schematic, extracted core pending |
 | gdb1_short to gdb3_short (project): store of 0.15 T_off | 1 % of T_off | 0.100, 0.111, 0.104 % | 0.112, 0.124, 0.110 % | 0.101, 0.107, 0.111 % | met on the schematic |
-| power: 5 pF, 40 cycles | 340 uW | 203.5 uW | | | met |
+| power: 5 pF, 40 cycles | 340 uW | 203.3 uW | | | met |
 | startup: ramp, random state, every buffer tripped | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 44 at 10 pF, 127 shorted, 0 cycles | | | 10 pF missed (code glitch) |
-| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.754 at 0.5 pF, 0.852 at 4.5 pF | not run | not run | pending |
-| loop_residual (project) | 0.5 ns | 0.457 ns | not run | not run | ss and ff pending |
-| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.065, 0.902 T_H | not run | not run | ss and ff pending |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 127 shorted, 0 cycles | | | met |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | not run | not run | pending |
+| loop_residual (project) | 0.5 ns | 0.324 ns | not run | not run | ss and ff pending |
+| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | not run | not run | ss and ff pending |
 | stuck, undecided (project) | 0 | 0, 0 | not run | not run | ss and ff pending |
-| window (project) | at least 1 ns | 6.06 ns | not run | not run | ss and ff pending |
-| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | -0.98 %, +5.07 % FS | not run | not run | ss and ff pending |
+| window (project) | at least 1 ns | 5.95 ns | not run | not run | ss and ff pending |
+| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | not run | not run | ss and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The converter was rebuilt block by block since the previous CI run (`ci-264c4d0`), so the A1 and A4
-targets were set again, provisionally, from the 7-cycle tt hand runs `all_tt` at 1 and 4 pF: A1 = 21.67
-and A4 = 47.17. They must be set again from a 50-cycle tt function run of this circuit.
+The converter was rebuilt block by block since CI run `ci-264c4d0`, so the A1 and A4 targets are set
+again from the function runs of CI run `ci-67b2550` at tt (mean codes over cycles 10 to 49): A1 = 22.35
+and A4 = 49.375. Until then they were 21.67 and 47.17, from 7-cycle hand runs, which is what the
+gain_spread and offset_spread figures of that CI run are measured against; against the new targets
+both are 0 at tt by construction. At 4.5 pF the function run reads T_H = 5.771 ns and T_L = 191.8 ns.
 
 - The ring is a ramp-and-clear ring. Each stage holds its output at VSS while its input is low and
   charges it with an l=2 copy of the bias unit once the input crosses the inverter threshold. The load
@@ -85,10 +89,11 @@ and A4 = 47.17. They must be set again from a 50-cycle tt function run of this c
 
 ### Convergence check
 
-`make converge` runs 5 cycles at 4.5 pF at tt with the bench settings and with a reference (0.1 ns
-step cap, reltol 1e-4, trtol 1, chgtol 1e-16) and compares what the model will take from a run. Its
-only recorded run, `converge-e0e75f5`, is of the circuit before the blocks were rebuilt (the ring,
-QE, sequencer and counter of commit e0e75f5), on 2026-12-21:
+`make converge` runs 6 cycles at 4.5 pF at tt with the bench settings and with a reference (0.1 ns
+step cap, reltol 1e-4, trtol 1, chgtol 1e-16) and compares what the model will take from a run over
+the five cycles after the first, which starts from rest (at 4.5 pF its TIN does not fall before the
+next clock). Its last full pass, `converge-e0e75f5`, is of the circuit before the blocks were rebuilt
+(commit e0e75f5, trapezoidal rule, 5 cycles):
 
 ```
 figure            bench    reference   difference    allowed
@@ -101,8 +106,22 @@ code            61.7500      61.7500       +0.000        0.3
 converge: PASS
 ```
 
-The reference took 3,193 s of analysis and the bench run 285 s (49.6 s a cycle, with about ten runs
-sharing eight cores). The check was not repeated on the rebuilt circuit.
+On the rebuilt circuit, the reference run of `make converge` (`converge-xmu`, trapezoidal rule, 5
+cycles, 2,980 s of analysis) was compared by hand with 6-cycle bench runs over cycles 1 to 4, four of
+them side by side (`c2_*`); the script itself stopped on the first cycle's missing TIN fall, which is
+why it now runs 6 cycles. No setting passes:
+
+| run | settings | T_H | T_L | T_in | mean code | analysis time |
+|---|---|---|---|---|---|---|
+| reference | trapezoidal, fine | 5.996 ns | 192.4 ns | 309.97 ns | 52.25 | 2,980 s |
+| `c2_tr7` | trapezoidal, trtol 7 (before) | +1.0 % | +3.0 % | -0.33 ns | -0.25 | 322 s |
+| `c2_gt7` | Gear, trtol 7 | -2.0 % | -0.3 % | -0.34 ns | +0.75 | 591 s |
+| `c2_gt10` | Gear, trtol 10 (the bench settings now) | -3.2 % | -0.3 % | -0.48 ns | +1.00 | 486 s |
+| `c2_gt14` | Gear, trtol 14 | -5.0 % | -2.1 % | -0.52 ns | +2.50 | 444 s |
+
+The benches integrate with Gear's rule because the trapezoidal rule started the counter from wrong
+values in 7 of the 314 cycles of CI run `ci-910ff64` (`doc/failures/counter-flips-whole-circuit.md`). `make converge` was not
+run again with Gear's rule, and the convergence limits stay open in signoff/pending (`sim_settings`).
 
 ### Simulation cost
 
@@ -118,6 +137,7 @@ its run and its company. None was taken on a quiet machine.
 | `all_tt` (7 cycles) | every block rebuilt | about 9 | 46.5 s (1 pF) | 63.8 s (4 pF) | 3.8, 4.6 |
 | `val_loop` (20 cycles) | every block rebuilt | 17 | | 122 to 127 s (4.5 pF) | 4.3, 4.4 |
 | `ci-910ff64` function (50 cycles) | every block rebuilt | 11 | 46.0 s (0 pF), 48.3 s (0.5 pF), 50.9 s (1 pF) | 65.5 s (4 pF), 65.3 s (4.5 pF) | 3.3 to 4.3 |
+| `ci-67b2550` function (50 cycles) | as ci-910ff64, Gear's rule at trtol 10 | 11 | 48.0 s (0 pF), 48.7 s (0.5 pF), 52.2 s (1 pF) | 69.8 s (4 pF), 75.1 s (4.5 pF) | 3.3 to 4.1 |
 
 The ring cut the Newton iterations a point from 5.6 to 4.2 at 4.5 pF, and with them about a fifth of
 the cost. The rebuilt QE detector and sequencer add 146 MOSFETs (117 of them in the 13 ring-stage copies
@@ -125,7 +145,10 @@ of the T_0 chain and the wait) and 10 small MIM capacitors on latch and enable n
 closed latches from flipping within an unchecked step. The whole circuit now has 664 MOSFETs against
 513, and the runs with every block rebuilt cost more than those before. A 2 ns step cap cost more and broke the simulated counter and loop
 (`doc/failures/wholecircuit-long-steps.md`), and reltol 3e-3, abstol 1e-9, vntol 1e-3 or a 1 ns cap
-saved nothing in 5-cycle runs (`sweep2`). A cycle at 4.5 pF still costs several times the budget of
+saved nothing in 5-cycle runs (`sweep2`). Gear's rule at trtol 10 cost 51 % more than the trapezoidal
+rule at trtol 7 in four 6-cycle runs side by side (`c2_*`, 486 s against 322 s), but only 15 % more in
+CI, where eleven runs share the cores (75.1 s against 65.3 s a cycle at 4.5 pF); CI's start-up runs
+cost 95 to 100 s a cycle and its wall time rose from 56 to 65 minutes. A cycle at 4.5 pF still costs several times the budget of
 12 CPU-s, so CI runs the whole-circuit benches at tt only and the other corners stand in
 signoff/pending.
 

@@ -51,10 +51,12 @@ The trim procedure is in `doc/trim_procedure.md`.
 All figures come from the schematic (hand-written SPICE with junction areas and estimated wire
 loads) in ngspice on the sky130A models. No figure comes from an extracted layout or from the
 behavioural model, which are not built yet. Corners are tt (1.8 V, 27 C), ss (ss_1v62_0c, res and cap
-high) and ff (ff_1v98_85c, res and cap low). The tt figures and the block rows at tt are CI run `ci-910ff64`, `bash .ci/run` with an empty HOME
-on a clean clone of commit 910ff64 on 2026-12-21. It took 56 minutes of wall time on 8 cores (3,332 s
-in the spec check) and ended SIGNOFF FAIL, because function_tt and overrange_10p are missed and are
-not on the pending list: single codes far from their neighbours (`doc/failures/counter-flips-whole-circuit.md`).
+high) and ff (ff_1v98_85c, res and cap low). The tt figures and the block rows at tt are CI run `ci-67b2550`, `bash .ci/run` with an empty HOME
+on a clean clone of commit 67b2550 on 2026-12-21. It took 65 minutes of wall time on 8 cores (3,823 s
+in the spec check) and ended SIGNOFF OPEN: every row that it did not meet stands in `signoff/pending`.
+The previous run, `ci-910ff64`, had missed function_tt (4.83 % FS) and overrange_10p (44) through
+single codes far from their neighbours, which the trapezoidal rule caused; the whole circuit now
+integrates with Gear's rule (`doc/failures/counter-flips-whole-circuit.md`).
 The gdb rows at ss and ff are `signoff sim` runs of the same files (`val_gdb_*`); the CTC blocks did not
 change since CI run `ci-264c4d0`, whose ctc and trim_range figures at ss and ff are repeated. The
 whole-circuit benches run at tt only in CI.
@@ -63,8 +65,8 @@ CI does not repeat.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 4.83 % | not run | not run | missed at tt (code glitches); ss and ff pending |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 2.84 % | not run | not run | |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | not run | not run | met at tt; ss and ff pending |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % | not run | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -74,22 +76,24 @@ CI does not repeat.
 | gain_trim_step | 0.25 % FS | 0.231 % | 0.232 % | 0.230 % | met |
 | gdb1_sigma, gdb2_sigma, gdb3_sigma: 30 seeds at 1.62 V | 1 % of T_off | 0.131, 0.132, 0.109 % | 0.154, 0.183, 0.150 % | 0.091, 0.088, 0.130 % | met on the schematic, extracted core pending |
 | gdb1_short to gdb3_short (project): store of 0.15 T_off | 1 % of T_off | 0.100, 0.111, 0.104 % | 0.112, 0.124, 0.110 % | 0.101, 0.107, 0.111 % | met on the schematic |
-| power: 5 pF, 40 cycles | 340 uW | 203.5 uW | | | met |
+| power: 5 pF, 40 cycles | 340 uW | 203.3 uW | | | met |
 | startup: ramp, random state, every buffer tripped | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending |
-| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 44 at 10 pF, 127 shorted, 0 cycles | | | 10 pF missed (code glitch) |
-| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.754 at 0.5 pF, 0.852 at 4.5 pF | not run | not run | pending |
-| loop_residual (project) | 0.5 ns | 0.457 ns | not run | not run | ss and ff pending |
-| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.065, 0.902 T_H | not run | not run | ss and ff pending |
+| overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 127 shorted, 0 cycles | | | met |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | not run | not run | pending |
+| loop_residual (project) | 0.5 ns | 0.324 ns | not run | not run | ss and ff pending |
+| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | not run | not run | ss and ff pending |
 | stuck, undecided (project) | 0 | 0, 0 | not run | not run | ss and ff pending |
-| window (project) | at least 1 ns | 6.06 ns | not run | not run | ss and ff pending |
-| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | -0.98 %, +5.07 % FS | not run | not run | ss and ff pending |
+| window (project) | at least 1 ns | 5.95 ns | not run | not run | ss and ff pending |
+| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | not run | not run | ss and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
 
-The converter was rebuilt block by block since the previous CI run (`ci-264c4d0`), so the A1 and A4
-targets were set again, provisionally, from the 7-cycle tt hand runs `all_tt` at 1 and 4 pF: A1 = 21.67
-and A4 = 47.17. They must be set again from a 50-cycle tt function run of this circuit.
+The converter was rebuilt block by block since CI run `ci-264c4d0`, so the A1 and A4 targets are set
+again from the function runs of CI run `ci-67b2550` at tt (mean codes over cycles 10 to 49): A1 = 22.35
+and A4 = 49.375. Until then they were 21.67 and 47.17, from 7-cycle hand runs, which is what the
+gain_spread and offset_spread figures of that CI run are measured against; against the new targets
+both are 0 at tt by construction. At 4.5 pF the function run reads T_H = 5.771 ns and T_L = 191.8 ns.
 
 - The ring is a ramp-and-clear ring. Each stage holds its output at VSS while its input is low and
   charges it with an l=2 copy of the bias unit once the input crosses the inverter threshold. The load
