@@ -178,7 +178,7 @@ On a fresh machine, these two commands do the set-up and the work:
 
 ```
 make run-tt     # whole circuit at typical, prints the code stream at each capacitance
-make converge   # bench settings against a 0.1 ns reference, 5 cycles at 4.5 pF, outside CI
+make converge   # bench settings against a 0.1 ns reference, 5 cycles at 4.5 pF after one from rest, outside CI
 bash .ci/run    # installs what is missing and runs the tests (make check)
 ```
 

@@ -41,3 +41,20 @@ A first attempt to keep the store's kick out of T_0 gave the thirteen delay stag
 VBP through a long-channel PMOS into a 1 pF gate capacitor (run `seqf_tt`). The gate was then never released.
 That run was not traced, so the cause is not known; the filtered line starting at 0 V under the supply ramp
 is one candidate. It was not pursued further.
+
+## With Gear's rule, and the buffers' bias separated by hand
+
+With the benches on Gear's rule at trtol 10, the same bench at tt reads a slope of 0.870 and a residual of
+0.40 ns (hand run `base_tt`, 330 s of analysis); the whole circuit in CI run `ci-67b2550` reads 0.892 at
+0.5 pF and 0.850 at 4.5 pF. Three diagnostic variants of the bench at tt, none of them a design change:
+
+| hand run | change to the bench | slope | residual |
+|---|---|---|---|
+| `sep_tt` | the buffers on a second bias block with its own 20 uA reference | 0.938 | 0.47 ns |
+| `dec_tt` | 2 pF on VBP | 0.869 | 0.42 ns |
+| `sepdec_tt` | both, with 2 pF on each VBP line | 0.911 | 0.40 ns |
+
+A slow shift of VBP does not explain it (2 pF changed nothing). The separate bias moved the slope by
++0.07, but decoupling both lines took back 0.03 of that, and the fit's standard error over 18 cycles is
+0.025 to 0.07 (above), so these runs cannot tell a kick on the shared bias from noise. The bench needs
+more cycles, or input times chosen to spread T_Qm wider, before the next change is judged by it.
