@@ -35,13 +35,15 @@ integrates with Gear's rule (`doc/failures/counter-flips-whole-circuit.md`).
 The gdb rows at ss and ff are `signoff sim` runs of the same files (`val_gdb_*`); the CTC blocks did not
 change since CI run `ci-264c4d0`, whose ctc and trim_range figures at ss and ff are repeated. The
 whole-circuit benches run at tt only in CI.
-The ss and ff figures of the whole circuit come from 7-cycle hand runs (`all_ss`, `all_ff`), which
-CI does not repeat.
+The ss figures of the whole circuit come from the hand run `fn_ss_1v62_0c` (`signoff sim ... function
+--corner ss_1v62_0c` on commit ee2f936 with RAGTIMECAP_ALL_CORNERS=1, 50 cycles a capacitance, Gear's rule,
+gain_spread and offset_spread against A1 = 22.35 and A4 = 49.375), which CI does not repeat. The same
+run at ff_1v98_85c was started and stopped to leave the cores to other runs, so ff stands as not run.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | not run | not run | met at tt; ss and ff pending |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % | not run | not run | |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | 0.433 % | not run | met at tt and ss; ss in CI and ff pending |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % | 0.81 % | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -54,12 +56,12 @@ CI does not repeat.
 | power: 5 pF, 40 cycles | 340 uW | 203.3 uW | | | met |
 | startup: ramp, random state, every buffer tripped | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending |
 | overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 127 shorted, 0 cycles | | | met |
-| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | not run | not run | pending |
-| loop_residual (project) | 0.5 ns | 0.324 ns | not run | not run | ss and ff pending |
-| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | not run | not run | ss and ff pending |
-| stuck, undecided (project) | 0 | 0, 0 | not run | not run | ss and ff pending |
-| window (project) | at least 1 ns | 5.95 ns | not run | not run | ss and ff pending |
-| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | not run | not run | ss and ff pending |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | 0.912, 0.918 | not run | missed, pending |
+| loop_residual (project) | 0.5 ns | 0.324 ns | 0.448 ns | not run | ss in CI and ff pending |
+| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | 1.184, 0.799 T_H | not run | ss in CI and ff pending |
+| stuck, undecided (project) | 0 | 0, 0 | 0, 0 | not run | ss in CI and ff pending |
+| window (project) | at least 1 ns | 5.95 ns | 10.46 ns | not run | ss in CI and ff pending |
+| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | -12.40 %, -3.22 % FS | not run | gain_spread missed at ss; ss in CI and ff pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
