@@ -43,7 +43,7 @@ run at ff_1v98_85c was started and stopped to leave the cores to other runs, so 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
 | function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | 0.433 % | not run | met at tt and ss; ss in CI and ff pending |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % | 0.81 % | not run | |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % against the earlier A1 and A4, 0.31 % against the new ones (same means, computed) | 0.81 % | not run | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
