@@ -122,8 +122,26 @@ why it now runs 6 cycles. No setting passes:
 | `c2_gt14` | Gear, trtol 14 | -5.0 % | -2.1 % | -0.52 ns | +2.50 | 444 s |
 
 The benches integrate with Gear's rule because the trapezoidal rule started the counter from wrong
-values in 7 of the 314 cycles of CI run `ci-910ff64` (`doc/failures/counter-flips-whole-circuit.md`). `make converge` was not
-run again with Gear's rule, and the convergence limits stay open in signoff/pending (`sim_settings`).
+values in 7 of the 314 cycles of CI run `ci-910ff64` (`doc/failures/counter-flips-whole-circuit.md`).
+`make converge` on commit ee2f936 (`converge-ee2f936`, Gear's rule in both runs, the bench sharing 8
+cores with about eleven other runs, the reference with about six) printed:
+
+```
+figure            bench    reference   difference    allowed
+T_H              5.8014       5.9935     -3.205 %      0.5 %
+T_L            192.1436     192.7076     -0.293 %      1.0 %
+T_in           309.2968     309.7609    -0.464 ns     0.2 ns
+slope            0.9684       0.7155       +0.253       0.05
+intercept       19.2280      19.6632    -0.435 ns     0.3 ns
+code            53.4000      52.2000       +1.200        0.3
+converge: FAIL on T_H, T_in, slope, intercept, code
+```
+
+The bench run took 882 s of analysis and the reference 4,803 s. The two fine references, trapezoidal
+and Gear's, agree on T_H within 0.03 %, so the reference is converged and the error is the bench's.
+The loop fit over the three cycles that a 6-cycle run leaves is not a usable slope (0.97 against
+0.72); the loop row takes its slope from 40 cycles. The convergence limits stay open in
+signoff/pending (`sim_settings`).
 
 ### Simulation cost
 
