@@ -37,13 +37,13 @@ change since CI run `ci-264c4d0`, whose ctc and trim_range figures at ss and ff 
 whole-circuit benches run at tt only in CI.
 The ss figures of the whole circuit come from the hand run `fn_ss_1v62_0c` (`signoff sim ... function
 --corner ss_1v62_0c` on commit ee2f936 with RAGTIMECAP_ALL_CORNERS=1, 50 cycles a capacitance, Gear's rule,
-gain_spread and offset_spread against A1 = 22.35 and A4 = 49.375), which CI does not repeat. The same
-run at ff_1v98_85c was started and stopped to leave the cores to other runs, so ff stands as not run.
+gain_spread and offset_spread against A1 = 22.35 and A4 = 49.375), and the ff figures from the same
+run at ff_1v98_85c on commit 88bdf09 (`fn_ff_1v98_85c`); CI does not repeat either.
 
 | row | limit | tt | ss | ff | state |
 |---|---|---|---|---|---|
-| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | 0.433 % | not run | met at tt and ss; ss in CI and ff pending |
-| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % against the earlier A1 and A4, 0.31 % against the new ones (same means, computed) | 0.81 % | not run | |
+| function_tt, function: tracking at 0.5 and 4.5 pF | 2 % FS | 0.324 % | 0.433 % | 0.180 % | met at every corner; ss and ff not in CI, pending |
+| offset_untrimmed (stretch): 0 pF, mid codes | 10 % FS | 0.07 % against the earlier A1 and A4, 0.31 % against the new ones (same means, computed) | 0.81 % | 3.81 % | |
 | ctc_time: 5 pF input time, mid codes | 400 ns | 291.0 ns | 290.5 ns | 278.7 ns | met |
 | ctc_slowest_codes (project): 5 pF, GAIN 0, OFS 255 | 470 ns | 399.0 ns | 408.1 ns | 374.5 ns | met |
 | ctc_zero_time (project): 0 pF, mid codes | at least 40 ns | 65.1 ns | 70.6 ns | 57.4 ns | met |
@@ -56,12 +56,12 @@ run at ff_1v98_85c was started and stopped to leave the cores to other runs, so 
 | power: 5 pF, 40 cycles | 340 uW | 203.3 uW | | | met |
 | startup: ramp, random state, every buffer tripped | 10 cycles | 2 cycles | not run | not run | met at tt; ss and ff pending |
 | overrange (project): 10 pF and short give 127, recovery | 127, 10 cycles | 127 at 10 pF, 127 shorted, 0 cycles | | | met |
-| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | 0.912, 0.918 | not run | missed, pending |
-| loop_residual (project) | 0.5 ns | 0.324 ns | 0.448 ns | not run | ss in CI and ff pending |
-| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | 1.184, 0.799 T_H | not run | ss in CI and ff pending |
-| stuck, undecided (project) | 0 | 0, 0 | 0, 0 | not run | ss in CI and ff pending |
-| window (project) | at least 1 ns | 5.95 ns | 10.46 ns | not run | ss in CI and ff pending |
-| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | -12.40 %, -3.22 % FS | not run | gain_spread missed at ss; ss in CI and ff pending |
+| loop (project): slope of the gate on the QE pulses | 1 ± 0.05 | 0.892 at 0.5 pF, 0.850 at 4.5 pF | 0.912, 0.918 | 0.820, 0.839 | missed, pending |
+| loop_residual (project) | 0.5 ns | 0.324 ns | 0.448 ns | 0.316 ns | met; ss and ff not in CI, pending |
+| qe_least, qe_span (project) | at least 0.9, at most 1.1 T_H | 1.039, 0.846 T_H | 1.184, 0.799 T_H | 0.513, 1.293 T_H | missed at ff; pending |
+| stuck, undecided (project) | 0 | 0, 0 | 0, 0 | 0, 0 | met; ss and ff not in CI, pending |
+| window (project) | at least 1 ns | 5.95 ns | 10.46 ns | 6.33 ns | met; ss and ff not in CI, pending |
+| gain_spread, offset_spread (project) | ±12 %, ±8 % FS | +5.98 %, +1.60 % FS against the earlier A1 and A4 | -12.40 %, -3.22 % FS | +2.87 %, -4.44 % FS | gain_spread missed at ss; pending |
 | tracking, offset (after trim) | 2 %, 0.5 % FS | not run | not run | not run | pending: trim bench not in CI |
 | agreement, sndr, drift, linearity | | | | | pending: no model yet |
 | decimator and flow rows | | | | | pending: no decimator yet |
