@@ -15,7 +15,8 @@
 * chasing microvolts. Gear integration: with the trapezoidal rule, a counter node left floating as
 * its reset device turned off kept the rule's last step current and jumped by up to 1 V, and the
 * count started from a wrong value (doc/failures/counter-flips-whole-circuit.md). trtol 10 rather
-* than 7 because Gear's error estimate is larger than the trapezoidal rule's at the same step.
+* than 7 to hold the cost: Gear at trtol 7 took 84 % more time than the trapezoidal rule, at trtol 10
+* 51 %, and reads T_H 3.2 % short of the fine reference (make converge does not pass).
 .param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=10
 
 .include header.spice

@@ -133,7 +133,7 @@ this design's.
      - ``make converge`` compares the bench settings with a 0.1 ns reference. The whole circuit now
        integrates with Gear's rule at trtol 10, because the trapezoidal rule made floating counter
        nodes jump and started counts from wrong values; this reads T_H 3.2 % short of the reference
-       and costs half as much again. Neither the convergence limits nor the cost of 12 CPU-s a cycle
+       and costs half as much again in runs side by side (15 % more in CI). Neither the convergence limits nor the cost of 12 CPU-s a cycle
        are met (signoff/pending, ``sim_settings``).
      - ``make converge``, recorded in the README; hand runs ``c2_*`` against its reference
        (``doc/failures/counter-flips-whole-circuit.md``).
