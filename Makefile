@@ -5,7 +5,7 @@ BENCH ?= ctc
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all check test signoff pending bench run-tt trim-transistors converge loop whole lock clean
+.PHONY: all check test signoff pending bench run-tt trim-transistors converge loop lock clean
 
 all: check
 
@@ -50,7 +50,3 @@ lock:
 
 clean:
 	rm -rf build
-
-# a whole-circuit bench at a corner that CI skips
-whole:
-	RAGTIMECAP_ALL_CORNERS=1 $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -15,6 +15,7 @@ QE = "v(xdut.qe)"
 RING = "v(xdut.ro)"
 OUTPUTS = ("v(xdut.out1)", "v(xdut.out2)", "v(xdut.out3)")
 RESETS = ("v(xdut.rst1)", "v(xdut.rst2)", "v(xdut.rst3)")
+ENABLES = ("v(xdut.en1)", "v(xdut.en3)")
 COUNTER_RESET = "v(xdut.xcounter.rst)"
 CODE_BITS = tuple(f"v(c{bit})" for bit in range(BITS))
 
@@ -103,6 +104,7 @@ class Cycle:
     fast_periods: list = field(default_factory=list)
     slow_periods: list = field(default_factory=list)
     stuck: int = 0
+    stores: tuple = ()
 
     @property
     def gate(self):
@@ -142,6 +144,7 @@ def split_cycles(waves, vdd, count, first=0):
     ring_rises = crossings(time, waves[RING], half, True)
     reset_falls = crossings(time, waves[COUNTER_RESET], half, False)
     buffer_resets = [crossings(time, waves[name], half, False) for name in RESETS]
+    enables = [(crossings(time, waves[name], half, True), crossings(time, waves[name], half, False)) for name in ENABLES]
 
     result = []
     for number in range(first, count):
@@ -157,8 +160,13 @@ def split_cycles(waves, vdd, count, first=0):
         stuck = 0
         for output, ends in zip(OUTPUTS, buffer_resets):
             stuck += sum(value_at(time, waves[output], end) > half for end in _between(ends, start, stop))
+        stores = []
+        for unit, (rises, falls) in zip((1, 3), enables):
+            opened = _first(rises, release, stop, f"store of buffer {unit}", number)
+            stores.append(_first(falls, opened, stop, f"store end of buffer {unit}", number) - opened)
         result.append(Cycle(start, release, tin_fall, qe_rise, qe_fall, reset_end,
-                            [b - a for a, b in zip(fast, fast[1:])], [b - a for a, b in zip(slow, slow[1:])], stuck))
+                            [b - a for a, b in zip(fast, fast[1:])], [b - a for a, b in zip(slow, slow[1:])], stuck,
+                            tuple(stores)))
     return result
 
 
@@ -194,6 +202,96 @@ def loop_fit(gates, quantizations, first=2):
     intercept = mean_y - slope * mean_x
     residual = math.sqrt(sum((y - intercept - slope * x) ** 2 for x, y in zip(xs, ys)) / len(xs))
     return slope, intercept, residual
+
+
+def pooled_fit(groups):
+    """Least squares of y on the columns of x, each group with an intercept of its own.
+
+    groups lists (ys, rows), one row of regressors for each y. Returns the coefficients, their standard
+    errors and the rms residual.
+    """
+    centred_y, centred_x = [], []
+    for ys, rows in groups:
+        if len(ys) != len(rows) or not ys:
+            raise MeasureError(f"a group holds {len(ys)} values against {len(rows)} rows")
+        ys = [finite(y, "fit value") for y in ys]
+        rows = [[finite(x, "fit regressor") for x in row] for row in rows]
+        mean_y = sum(ys) / len(ys)
+        means = [sum(column) / len(ys) for column in zip(*rows)]
+        centred_y += [y - mean_y for y in ys]
+        centred_x += [[x - mean for x, mean in zip(row, means)] for row in rows]
+    width = len(centred_x[0]) if centred_x else 0
+    freedom = len(centred_y) - len(groups) - width
+    if width == 0 or any(len(row) != width for row in centred_x) or freedom < 1:
+        raise MeasureError(f"{len(centred_y)} values in {len(groups)} groups are too few for {width} coefficients")
+
+    # solve the normal equations by Gauss-Jordan elimination, carrying the inverse along
+    normal = [[sum(row[i] * row[j] for row in centred_x) for j in range(width)] +
+              [1.0 if i == j else 0.0 for j in range(width)] for i in range(width)]
+    moments = [sum(row[i] * y for row, y in zip(centred_x, centred_y)) for i in range(width)]
+    for i in range(width):
+        pivot = max(range(i, width), key=lambda r: abs(normal[r][i]))
+        if abs(normal[pivot][i]) <= 1e-30 * max(1.0, max(abs(v) for v in normal[pivot])):
+            raise MeasureError("the regressors do not vary independently, so the fit is undefined")
+        normal[i], normal[pivot] = normal[pivot], normal[i]
+        scale = normal[i][i]
+        normal[i] = [value / scale for value in normal[i]]
+        for r in range(width):
+            if r != i:
+                factor = normal[r][i]
+                normal[r] = [a - factor * b for a, b in zip(normal[r], normal[i])]
+    inverse = [row[width:] for row in normal]
+    coefficients = [sum(inverse[i][j] * moments[j] for j in range(width)) for i in range(width)]
+    squares = sum((y - sum(c * x for c, x in zip(coefficients, row))) ** 2 for row, y in zip(centred_x, centred_y))
+    variance = squares / freedom
+    errors = [math.sqrt(max(variance * inverse[i][i], 0.0)) for i in range(width)]
+    return coefficients, errors, math.sqrt(squares / len(centred_y))
+
+
+def _loop_rows(runs, first, regressors):
+    first = max(first, 2)
+    groups = []
+    for timing in runs:
+        rows = [regressors(timing, k) for k in range(first, len(timing))]
+        groups.append(([timing[k].gate for k in range(first, len(timing))], rows))
+    return groups
+
+
+def loop_paths(runs, first=2):
+    """The loop's two paths, pooled over runs with an intercept each: T_g[k] = c + b3 T_Qm[k-1] - b1 T_Qm[k-2].
+
+    The third buffer carries T_Qm[k-1] into the next gate, and the first, through the second, T_Qm[k-2].
+    Returns (b3, b1), their standard errors and the rms residual.
+    """
+    groups = _loop_rows(runs, first, lambda t, k: [t[k - 1].quantization, -t[k - 2].quantization])
+    return pooled_fit(groups)
+
+
+def loop_stores(runs, first=2):
+    """The same two paths against the store windows that the buffers saw: T_g[k] = c - a3 S3[k-1] + a1 S1[k-2].
+
+    A store S plays back as T_off - S, so both coefficients are 1 for a loop that works.
+    """
+    def regressors(timing, k):
+        if len(timing[k - 1].stores) != 2 or len(timing[k - 2].stores) != 2:
+            raise MeasureError(f"cycle {k} lacks the store windows of the two cycles before it")
+        return [-timing[k - 1].stores[1], timing[k - 2].stores[0]]
+    return pooled_fit(_loop_rows(runs, first, regressors))
+
+
+def loop_slope_bounds(runs, first=2):
+    """Slope of T_g[k] on T_Qm[k-1] - T_Qm[k-2] pooled over runs, and the reverse regression's slope.
+
+    Errors in the measured QE widths bias the first low and the second high, so the true slope lies
+    between them where the loop is linear.
+    """
+    groups = _loop_rows(runs, first, lambda t, k: [t[k - 1].quantization - t[k - 2].quantization])
+    (slope,), (error,), _ = pooled_fit(groups)
+    flipped = [([row[0] for row in rows], [[y] for y in ys]) for ys, rows in groups]
+    (back,), _, _ = pooled_fit(flipped)
+    if back == 0:
+        raise MeasureError("T_Qm does not follow T_g, so the reverse fit is undefined")
+    return slope, error, 1.0 / back
 
 
 def qe_spread(quantizations, fast_period):

@@ -1,62 +1,91 @@
 #!/usr/bin/env python3
-"""Main function: mean codes at five electrode capacitances, mid trim codes, and the loop's timing."""
+"""Main function: trim codes for the corner, then mean codes at five electrode capacitances and the loop's timing."""
 
 import cycles
 import measure
+import trimming
 import wholecircuit
 
 CAPACITANCES_PF = (0.0, 0.5, 1.0, 4.0, 4.5)
-LOOP_PF = (0.5, 4.5)
 CYCLES = 50
 SETTLE = 10
+# short mid-code runs that seed the trim codes until the model's search supplies them
+SEED_PF = (0.0, 1.0, 4.0)
+SEED_CYCLES = 30
+SEED_AVERAGED = 20
 
 
-def name_of(cx):
-    return f"cx_{cx:g}p".replace(".", "p")
+def name_of(cx, prefix="cx"):
+    return f"{prefix}_{cx:g}p".replace(".", "p")
+
+
+def seed_codes(setup):
+    """GAIN and OFS from short mid-code runs at 1 and 4 pF and the CTC's trim slopes, and the mid-code means."""
+    gain_per_code, offset_ns_per_code = trimming.slopes(setup)
+    wholecircuit.log(f"trim slopes: {gain_per_code * 100:.4f} % of current a GAIN code, {offset_ns_per_code:.4f} ns an OFS code")
+    runs = wholecircuit.run_many(setup, {name_of(cx, "mid"): wholecircuit.Case(cx, SEED_CYCLES) for cx in SEED_PF})
+    means = {cx: measure.mean_code(runs[name_of(cx, "mid")].codes, SETTLE, SEED_AVERAGED) for cx in SEED_PF}
+    tin1, tin4 = (trimming.input_ns(runs[name_of(cx, "mid")], setup.vdd, SETTLE) for cx in (1.0, 4.0))
+    gain, offset = measure.trim_codes(means[1.0], means[4.0], tin1, tin4, gain_per_code, offset_ns_per_code)
+    for cx in SEED_PF:
+        wholecircuit.log(f"mid codes, {cx:g} pF: mean code {means[cx]:.3f} over cycles {SETTLE} to {SEED_CYCLES - 1}")
+    return gain, offset, means
 
 
 def main():
-    wholecircuit.typical_only("function")
     setup = wholecircuit.Setup()
-    wholecircuit.log(f"function: {len(CAPACITANCES_PF)} whole-circuit runs of {CYCLES} cycles at {setup.vdd} V")
-    runs = wholecircuit.run_many(setup, {name_of(cx): wholecircuit.Case(cx, CYCLES) for cx in CAPACITANCES_PF})
+    wholecircuit.log(f"function: trim slopes, {len(SEED_PF)} mid-code runs of {SEED_CYCLES} cycles, then "
+                     f"{len(CAPACITANCES_PF)} runs of {CYCLES} cycles at {setup.vdd} V")
+    gain, offset, mid = seed_codes(setup)
+    wholecircuit.log(f"trim codes GAIN {gain} OFS {offset}, from the mid-code transistor runs and the trim slopes (no model yet)")
+    print(f"gain_code = {gain}")
+    print(f"offset_code = {offset}")
 
-    # mean codes and input times
-    means, timing, input_ns = {}, {}, {}
+    # untrimmed spread and offset from the mid-code runs
+    print(f"offset_untrimmed_pct = {abs(measure.offset_pct(mid[0.0])):.4f}")
+    print(f"gain_spread_pct = {measure.gain_spread_pct(mid[1.0], mid[4.0]):.3f}")
+    print(f"offset_spread_pct = {measure.offset_spread_pct(mid[1.0]):.3f}")
+
+    # five runs at the corner's codes
+    runs = wholecircuit.run_many(setup, {name_of(cx): wholecircuit.Case(cx, CYCLES, gain, offset) for cx in CAPACITANCES_PF})
+    means, timing = {}, {}
     for cx in CAPACITANCES_PF:
         run = runs[name_of(cx)]
         means[cx] = measure.mean_code(run.codes, SETTLE)
         timing[cx] = run.timing(setup.vdd, 1)
-        kept = timing[cx][SETTLE - 1:]
-        input_ns[cx] = cycles.mean_input_time(kept) * 1e9
-        wholecircuit.log(f"{cx:g} pF: mean code {means[cx]:.3f}, input time {input_ns[cx]:.2f} ns, "
-                         f"codes {' '.join(map(str, run.codes))}")
-
-    print(f"track_pct = {measure.track_pct(means):.4f}")
-    print(f"offset_untrimmed_pct = {abs(measure.offset_pct(means[0.0])):.4f}")
-    print(f"d0 = {means[0.0]:.4f}")
-    print(f"tin0_ns = {input_ns[0.0]:.3f}")
-    for cx in CAPACITANCES_PF[1:]:
+        input_ns = cycles.mean_input_time(timing[cx][SETTLE - 1:]) * 1e9
+        wholecircuit.log(f"{cx:g} pF: mean code {means[cx]:.3f}, input time {input_ns:.2f} ns, codes {' '.join(map(str, run.codes))}")
         print(f"d{round(cx * 10):02d} = {means[cx]:.4f}")
-    print(f"gain_spread_pct = {measure.gain_spread_pct(means[1.0], means[4.0]):.3f}")
-    print(f"offset_spread_pct = {measure.offset_spread_pct(means[1.0]):.3f}")
+    print(f"tin0_ns = {cycles.mean_input_time(timing[0.0][SETTLE - 1:]) * 1e9:.3f}")
+    print(f"track_pct = {measure.track_pct(means):.4f}")
+
+    # against the nominal line; the tracking and offset rows wait for codes from the model's search
+    print(f"seed_track_pct = {measure.trimmed_track_pct(means):.4f}")
+    print(f"seed_offset_pct = {abs(measure.offset_pct(means[0.0])):.4f}")
 
     # ring periods of the averaged cycles at the largest electrode
     kept = timing[CAPACITANCES_PF[-1]][SETTLE - 1:]
     print(f"th_ns = {cycles.mean_period(kept, 'fast') * 1e9:.4f}")
     print(f"tl_ns = {cycles.mean_period(kept, 'slow') * 1e9:.3f}")
 
-    # second-order loop at both ends of the range
-    slope_errors, residuals = [], []
-    for cx in LOOP_PF:
-        slope, intercept, residual = cycles.loop_fit([c.gate for c in timing[cx]], [c.quantization for c in timing[cx]], SETTLE - 1)
-        wholecircuit.log(f"{cx:g} pF: T_g = {intercept * 1e9:.3f} ns + {slope:.4f} (T_Qm[k-1] - T_Qm[k-2]), "
-                         f"residual {residual * 1e9:.3f} ns rms")
-        print(f"loop_slope_{name_of(cx)[3:]} = {slope:.4f}")
-        slope_errors.append(abs(slope - 1.0))
-        residuals.append(residual * 1e9)
-    print(f"loop_slope_error = {max(slope_errors):.4f}")
-    print(f"loop_residual_ns = {max(residuals):.4f}")
+    # second-order loop, pooled over the averaged cycles of the five runs
+    pooled = [timing[cx] for cx in CAPACITANCES_PF]
+    (b3, b1), (e3, e1), residual = cycles.loop_paths(pooled, SETTLE - 1)
+    slope, slope_error, reverse = cycles.loop_slope_bounds(pooled, SETTLE - 1)
+    (a3, a1), _, store_residual = cycles.loop_stores(pooled, SETTLE - 1)
+    wholecircuit.log(f"loop: T_g[k] = c + {b3:.4f} T_Qm[k-1] - {b1:.4f} T_Qm[k-2], standard errors {e3:.4f} and {e1:.4f}, "
+                     f"residual {residual * 1e9:.3f} ns rms; one slope {slope:.4f} +- {slope_error:.4f}, reverse fit {reverse:.4f}; "
+                     f"against the store windows {a3:.4f} and {a1:.4f}, residual {store_residual * 1e9:.3f} ns")
+    print(f"loop_b3 = {b3:.4f}")
+    print(f"loop_b1 = {b1:.4f}")
+    print(f"loop_b3_se = {e3:.4f}")
+    print(f"loop_b1_se = {e1:.4f}")
+    print(f"loop_slope = {slope:.4f}")
+    print(f"loop_slope_reverse = {reverse:.4f}")
+    print(f"loop_store_b3 = {a3:.4f}")
+    print(f"loop_store_b1 = {a1:.4f}")
+    print(f"loop_slope_error = {max(abs(b3 - 1.0), abs(b1 - 1.0)):.4f}")
+    print(f"loop_residual_ns = {residual * 1e9:.4f}")
 
     # QE, buffer resets, code bits and the frozen window in every cycle after the first, which starts from rest
     least, span, windows = [], [], []

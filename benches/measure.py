@@ -130,18 +130,18 @@ def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=T
 
 
 COST_LINES = {"analysis time": r"Total analysis time \(seconds\)", "time points": r"Transient timepoints",
-              "Newton iterations": r"Transient iterations"}
+              "Newton iterations": r"Transient iterations", "rejected points": r"Rejected timepoints"}
 
 
 def simulation_cost(log_text):
-    """Analysis seconds, time points and Newton iterations that ngspice's rusage printed for a transient."""
+    """Analysis seconds, accepted time points, Newton iterations and rejected points from ngspice's `rusage all`."""
     figures = []
     for what, label in COST_LINES.items():
         match = re.search(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log_text)
         if not match:
             raise MeasureError(f"the log has no {what}")
         figures.append(finite(match[1], what))
-    seconds, points, iterations = figures
-    if seconds <= 0 or points <= 0 or iterations < points:
-        raise MeasureError(f"implausible cost: {seconds} s, {points} points, {iterations} iterations")
-    return seconds, int(points), int(iterations)
+    seconds, points, iterations, rejected = figures
+    if seconds <= 0 or points <= 0 or iterations < points or rejected < 0:
+        raise MeasureError(f"implausible cost: {seconds} s, {points} points, {iterations} iterations, {rejected} rejected")
+    return seconds, int(points), int(iterations), int(rejected)

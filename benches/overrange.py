@@ -11,7 +11,6 @@ FULL_CODE = 127
 
 
 def main():
-    wholecircuit.typical_only("overrange")
     setup = wholecircuit.Setup()
     release_us = wholecircuit.FIRST_EDGE_US + RELEASE_CYCLE * wholecircuit.PERIOD_US - 0.2
     wholecircuit.log(f"overrange: 10 pF and a short until {release_us:.2f} us, then 2.5 pF")

@@ -97,11 +97,11 @@ CL6 C6 0 10f
 .tran {step_ns*1e-9} {(cycles + 0.8)*1e-6} uic
 
 .control
-save i(vdd) v(clk) v(xdut.tin) v(xdut.gate) v(xdut.qe) v(xdut.ro) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.rst1) v(xdut.rst2) v(xdut.rst3) v(xdut.xcounter.rst) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
+save i(vdd) v(clk) v(xdut.tin) v(xdut.gate) v(xdut.qe) v(xdut.ro) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.rst1) v(xdut.rst2) v(xdut.rst3) v(xdut.en1) v(xdut.en3) v(xdut.xcounter.rst) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 run
-rusage time tranpoints traniter
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt i(vdd) v(clk) v(xdut.tin) v(xdut.gate) v(xdut.qe) v(xdut.ro) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.rst1) v(xdut.rst2) v(xdut.rst3) v(xdut.xcounter.rst) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
+wrdata waves.txt i(vdd) v(clk) v(xdut.tin) v(xdut.gate) v(xdut.qe) v(xdut.ro) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.rst1) v(xdut.rst2) v(xdut.rst3) v(xdut.en1) v(xdut.en3) v(xdut.xcounter.rst) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 .endc
 .end

@@ -32,7 +32,6 @@ def tripped_state(vdd):
 
 
 def main():
-    wholecircuit.typical_only("startup")
     setup = wholecircuit.Setup()
     if not STATE_NODES:
         raise wholecircuit.RunError("no state nodes are listed for the random start")
@@ -41,7 +40,7 @@ def main():
              "random": wholecircuit.Case(CX_PF, CYCLES, ramp_us=0.0, initial=random_state(setup.vdd)),
              "tripped": wholecircuit.Case(CX_PF, CYCLES, ramp_us=0.0, initial=tripped_state(setup.vdd))}
     results = wholecircuit.run_many(setup, cases)
-    settle = []
+    settle, stuck_all = [], 0
     for name in cases:
         codes = results[name].codes
         settle.append(measure.settle_cycles(codes, tail=TAIL))
@@ -50,7 +49,9 @@ def main():
                          f"codes {' '.join(map(str, codes))}")
         print(f"settle_{name} = {settle[-1]}")
         print(f"stuck_{name} = {stuck}")
+        stuck_all += stuck
     print(f"settle_cycles = {max(settle)}")
+    print(f"stuck = {stuck_all}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 """Whole-circuit runs of the ragtimecap core in ngspice."""
 
 import concurrent.futures
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +22,9 @@ PERIOD_US = 1.0
 SAMPLE_DELAY_US = 0.25
 START_RAMP_US = 0.3
 WAVES = (cycles.SUPPLY, cycles.CLOCK, cycles.TIN, cycles.GATE, cycles.QE, cycles.RING, *cycles.OUTPUTS, *cycles.RESETS,
-         cycles.COUNTER_RESET, *cycles.CODE_BITS)
+         *cycles.ENABLES, cycles.COUNTER_RESET, *cycles.CODE_BITS)
+CORES = len(os.sched_getaffinity(0))
+GATE_FILE = Path(tempfile.gettempdir()) / "ragtimecap-ngspice.lock"
 HAND_CORNERS = {"tt": (1.8, 27)}
 
 
@@ -59,6 +64,38 @@ class Setup:
         self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
         self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+
+
+def _ngspice_running():
+    count = 0
+    for entry in os.scandir("/proc"):
+        if entry.name.isdigit():
+            try:
+                count += Path(entry.path, "comm").read_text().strip() == "ngspice"
+            except OSError:
+                pass
+    return count
+
+
+def ngspice(folder, environment, deck="deck.sp"):
+    """Run ngspice on a deck in its folder, once fewer ngspice runs than cores are under way on the machine.
+
+    Benches run side by side, each with several runs, so every run waits its turn here to keep one
+    ngspice thread a core. The log is kept beside the deck.
+    """
+    with open(GATE_FILE, "a") as gate:
+        fcntl.flock(gate, fcntl.LOCK_EX)
+        while _ngspice_running() >= CORES:
+            time.sleep(2)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output, _ = process.communicate()
+    (Path(folder) / "ngspice.log").write_text(output)
+    problems = [line for line in output.splitlines()
+                if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|aborted", line)]
+    if process.returncode != 0 or problems:
+        raise RunError(f"ngspice in {folder} failed (exit {process.returncode}): {'; '.join(problems[:2])}; see {folder}/ngspice.log")
+    return output
 
 
 def sample_times_us(cycles):
@@ -128,18 +165,12 @@ def run(setup, name, case):
     (folder / "header.spice").write_text(f'.include "{setup.header}"\n')
     (folder / "cells.spice").write_text(f'.include "{setup.netlist}"\n.include "{ROOT}/spice/ragtimecap.spice"\n')
     (folder / "case.spice").write_text(case.text(name))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=setup.environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.log").write_text(done.stdout)
-    problems = [line for line in done.stdout.splitlines()
-                if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|aborted", line)]
-    if done.returncode != 0 or problems:
-        raise RunError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(problems[:2])}; see {folder}/ngspice.log")
-    seconds, points, iterations = measure.simulation_cost(done.stdout)
+    output = ngspice(folder, setup.environment)
+    seconds, points, iterations, rejected = measure.simulation_cost(output)
     sample_us = sample_times_us(case.cycles)
     simulated_us = sample_us[-1]
-    log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {points} time points, "
-        f"{iterations / points:.1f} Newton iterations a point")
+    log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {points / simulated_us:.0f} accepted "
+        f"and {rejected / simulated_us:.0f} rejected time points a cycle, {iterations / points:.1f} Newton iterations a point")
     waves = cycles.read_waves((folder / "waves.txt").read_text(), WAVES)
     codes, undecided = cycles.sample_codes(waves, [t * 1e-6 for t in sample_us], setup.vdd)
     return Run(name, codes, undecided, waves, seconds, case.cycles)
@@ -155,18 +186,6 @@ def run_many(setup, cases):
             results[name] = future.result()
             log(f"{name} done")
     return results
-
-
-def typical_only(bench):
-    """Stop a whole-circuit bench outside tt unless every corner was asked for.
-
-    A 50-cycle whole-circuit run costs about an hour of CPU time, so CI runs these benches at tt and
-    signoff/pending lists the other corners. Set RAGTIMECAP_ALL_CORNERS=1 to run them anyway.
-    """
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt" and os.environ.get("RAGTIMECAP_ALL_CORNERS") != "1":
-        raise RunError(f"{bench} was not run at {corner}: whole-circuit runs are limited to tt in CI "
-                       f"(set RAGTIMECAP_ALL_CORNERS=1 to run it)")
 
 
 def main_guard(function):

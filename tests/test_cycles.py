@@ -1,6 +1,7 @@
 """Tests of the per-cycle timing measurements."""
 
 import bisect
+import math
 import sys
 from pathlib import Path
 
@@ -46,8 +47,9 @@ def two_cycles(stuck_output=False):
     qes = (7 * NS, 9 * NS)
     reset_ends = (9 * NS, 10 * NS)
     time = [k * 0.05 * NS for k in range(int(2100 * NS / (0.05 * NS)))]
-    highs = {name: [] for name in ("clk", "tin", "gate", "qe", "ro", "rst", "out", "brst")}
-    for clock, release, tin, qe, reset_end in zip(clocks, releases, tins, qes, reset_ends):
+    stores = ((3 * NS, 4 * NS), (2 * NS, 5 * NS))
+    highs = {name: [] for name in ("clk", "tin", "gate", "qe", "ro", "rst", "out", "brst", "en1", "en3")}
+    for number, (clock, release, tin, qe, reset_end) in enumerate(zip(clocks, releases, tins, qes, reset_ends)):
         highs["clk"].append((clock, clock + 500 * NS))
         highs["tin"].append((clock + 0.5 * NS, clock + tin))
         highs["gate"].append((clock + 0.3 * NS, clock + release))
@@ -57,6 +59,9 @@ def two_cycles(stuck_output=False):
         highs["ro"] += ring(clock + tin + 2 * NS, clock + 1000 * NS, 160 * NS)
         highs["out"].append((clock + 5 * NS, clock + (60 if stuck_output else 6) * NS))
         highs["brst"].append((clock + 6.5 * NS, clock + 8 * NS))
+        for key, windows in zip(("en1", "en3"), stores):
+            store = clock + release + 0.2 * NS + qe
+            highs[key] += [(clock + 12 * NS, clock + 14 * NS), (store, store + windows[number])]
     waves = {"time": time}
     names = {"clk": cycles.CLOCK, "tin": cycles.TIN, "gate": cycles.GATE, "qe": cycles.QE, "ro": cycles.RING,
              "rst": cycles.COUNTER_RESET}
@@ -65,6 +70,8 @@ def two_cycles(stuck_output=False):
     for output, reset in zip(cycles.OUTPUTS, cycles.RESETS):
         waves[output] = square(time, highs["out"])
         waves[reset] = square(time, highs["brst"])
+    for key, name in zip(("en1", "en3"), cycles.ENABLES):
+        waves[name] = square(time, highs[key])
     return waves
 
 
@@ -114,6 +121,19 @@ def test_cycle_times_known_answer(normal):
     assert first.input_time == pytest.approx(300 * NS, abs=0.01 * NS)
     assert first.window == pytest.approx(11 * NS, abs=0.01 * NS)
     assert second.window == pytest.approx(16 * NS, abs=0.01 * NS)
+
+
+def test_store_windows_after_the_release(normal):
+    first, second = normal
+    assert [round(s / NS, 2) for s in first.stores] == [3.0, 2.0]
+    assert [round(s / NS, 2) for s in second.stores] == [4.0, 5.0]
+
+
+def test_missing_store_fails():
+    waves = two_cycles()
+    waves[cycles.ENABLES[1]] = [0.0] * len(waves["time"])
+    with pytest.raises(measure.MeasureError, match="store of buffer 3"):
+        cycles.split_cycles(waves, VDD, 2)
 
 
 def test_ring_periods_by_phase(normal):
@@ -261,3 +281,82 @@ def test_mean_input_time_known_answer(normal):
     assert cycles.mean_input_time(normal) == pytest.approx(275 * NS, abs=0.01 * NS)
     with pytest.raises(measure.MeasureError):
         cycles.mean_input_time([])
+
+
+# pooled fits
+def fake_cycles(gates, quantizations, stores=None):
+    stores = stores or [()] * len(gates)
+    return [cycles.Cycle(0.0, g, 1.0, 0.0, q, 0.0, stores=s) for g, q, s in zip(gates, quantizations, stores)]
+
+
+def two_path_runs(b3, b1, intercepts=(12.0, 15.0)):
+    series = ([6, 9, 7, 8, 5, 9, 6, 7, 8, 5], [7, 5, 8, 9, 6, 6, 9, 5, 7, 8])
+    runs = []
+    for intercept, q in zip(intercepts, series):
+        gates = [0, 0] + [intercept + b3 * q[k - 1] - b1 * q[k - 2] for k in range(2, len(q))]
+        runs.append(fake_cycles(gates, q))
+    return runs
+
+
+def test_pooled_fit_known_answer_with_own_intercepts():
+    groups = [([1 + 2 * x - 3 * z for x, z in rows], rows) for rows in
+              ([[1, 0], [2, 1], [4, 1], [3, 5]], [[0, 2], [5, 1], [1, 1], [2, 2]])]
+    groups[1] = ([y + 100 for y in groups[1][0]], groups[1][1])
+    coefficients, errors, residual = cycles.pooled_fit(groups)
+    assert coefficients == [pytest.approx(2.0), pytest.approx(-3.0)]
+    assert errors == [pytest.approx(0.0, abs=1e-9)] * 2
+    assert residual == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pooled_fit_error_and_residual():
+    # y = x plus +-0.5 that the slope cannot absorb: residual 0.5, standard error 0.5 / sqrt(sum x^2) * sqrt(n/(n-2))
+    xs = [-1.0, -1.0, 1.0, 1.0]
+    ys = [-1.5, -0.5, 0.5, 1.5]
+    (slope,), (error,), residual = cycles.pooled_fit([(ys, [[x] for x in xs])])
+    assert slope == pytest.approx(1.0)
+    assert residual == pytest.approx(0.5)
+    assert error == pytest.approx(math.sqrt(0.25 * 4 / 2 / 4))
+
+
+@pytest.mark.parametrize("groups", [[], [([1.0, 2.0], [[1.0]])], [([1.0, 2.0, 3.0], [[1.0], [1.0], [1.0]])],
+                                    [([1.0, 2.0, 3.0, 4.0], [[1.0, 2.0], [2.0, 4.0], [3.0, 6.0], [4.0, 8.0]])],
+                                    [([1.0, float("nan"), 3.0, 4.0], [[1.0], [2.0], [3.0], [5.0]])],
+                                    [([1.0, 2.0, 3.0], [[1.0], [2.0]])]])
+def test_pooled_fit_undefined_or_garbled_fails(groups):
+    with pytest.raises(measure.MeasureError):
+        cycles.pooled_fit(groups)
+
+
+def test_loop_paths_tell_the_buffers_apart():
+    (b3, b1), errors, residual = cycles.loop_paths(two_path_runs(1.0, 0.8))
+    assert (b3, b1) == (pytest.approx(1.0), pytest.approx(0.8))
+    (b3, b1), _, _ = cycles.loop_paths(two_path_runs(0.8, 1.0))
+    assert (b3, b1) == (pytest.approx(0.8), pytest.approx(1.0))
+    (b3, b1), _, _ = cycles.loop_paths(two_path_runs(-1.0, -1.0))
+    assert (b3, b1) == (pytest.approx(-1.0), pytest.approx(-1.0))
+
+
+def test_loop_stores_known_answer():
+    runs = []
+    for intercept, s1, s3 in ((30.0, [3, 5, 4, 6, 2, 5, 3, 4], [4, 2, 5, 3, 6, 4, 2, 5]),
+                              (33.0, [5, 3, 6, 2, 4, 4, 6, 3], [2, 6, 3, 5, 4, 2, 5, 6])):
+        gates = [0, 0] + [intercept - s3[k - 1] + 0.9 * s1[k - 2] for k in range(2, 8)]
+        runs.append(fake_cycles(gates, [1.0] * 8, list(zip(s1, s3))))
+    (a3, a1), _, _ = cycles.loop_stores(runs)
+    assert (a3, a1) == (pytest.approx(1.0), pytest.approx(0.9))
+    runs[0][3].stores = ()
+    with pytest.raises(measure.MeasureError):
+        cycles.loop_stores(runs)
+
+
+def test_loop_slope_bounds_bracket_a_noisy_slope():
+    runs = two_path_runs(1.0, 1.0)
+    slope, error, reverse = cycles.loop_slope_bounds(runs)
+    assert (slope, reverse) == (pytest.approx(1.0), pytest.approx(1.0))
+    noise = [0.0, 0.0, 0.6, -0.4, 0.5, -0.7, 0.3, -0.2, 0.4, -0.5]
+    for run in runs:
+        for cycle, extra in zip(run, noise):
+            cycle.release += extra
+    slope, error, reverse = cycles.loop_slope_bounds(runs)
+    assert slope < 1.0 + 3 * error
+    assert reverse > slope
