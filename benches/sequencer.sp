@@ -43,7 +43,10 @@ XMNT TIN TINN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XR TIN GATE VBP IREF RO VDD 0 gsro
 XQ GATE RO CLK QE VDD 0 qegen
 XG EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBP VBPC VDD 0 gdb_group
-XS CLK OUT1 OUT2 OUT3 QE VBP IREF EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD 0 gdb_ctrl
+XS CLK OUT1 OUT2 OUT3 QE VBP IREF EN1 RST1 EN2 RST2 EN3 RST3 GATE VDDS 0 gdb_ctrl
+
+* probe the sequencer's supply
+VIS VDD VDDS 0
 
 * wiring between blocks, and the counter on RO
 C_CLK CLK 0 40f
@@ -66,7 +69,7 @@ C_OUT3 OUT3 0 10f
 
 .control
 save v(vdd) v(clk) v(tin) v(gate) v(ro) v(qe) v(en1) v(en2) v(en3) v(rst1) v(rst2) v(rst3)
-+ v(out1) v(out2) v(out3) v(xg.xu1.hold) v(xg.xu2.hold) v(xg.xu3.hold)
++ v(out1) v(out2) v(out3) v(xg.xu1.hold) v(xg.xu2.hold) v(xg.xu3.hold) vis#branch
 tran 0.5n 20.5u uic
 rusage time tranpoints traniter
 meas tran vddv find v(vdd) at=400n
@@ -79,6 +82,11 @@ meas tran tha when v(ro)=$&half rise=3 td=17.51u
 meas tran thb when v(ro)=$&half rise=23 td=17.51u
 let th_ns = (thb - tha)/20*1e9
 echo "t_h_ns = $&th_ns"
+
+* mean supply current of the sequencer from cycle 3 on
+meas tran ictrl avg i(vis) from=2.495u to=20.495u
+let ictrl_ua = ictrl*1e6
+echo "i_ctrl_ua = $&ictrl_ua"
 
 * measure each cycle
 echo "cycle columns: k tg_ns trel_ns tqm_ns qe_pulses out_high_ns(1-3) rst_ns(1-3) stuck(1-3) hold_before_store_mv(1-3) t0_ns store_ns reset_gap_ns(1-3)"

@@ -41,9 +41,6 @@ XMPB Y B PS VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.9
 * phase latch
 * Set while CLK and both set inputs are high, cleared while CLK is low. The clear wins because
 * CLK sits in the set stack, so a late set input can never hold a phase across the clock fall.
-* QB carries a ring-stage MIM, as do the other nodes that time the loop (D2D, WIN, EN1 to EN3).
-* Smaller nodes fall below the truncation-error check at the whole-circuit tolerances, and their
-* events then land anywhere inside a 0.5 ns step.
 .subckt gdb_ctrl_latch S1 S2 CLK Q QB VDD VSS
 XMN1 QB S1 N1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1    $ three-high stack must beat the keeper
 XMN2 N1 S2 N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -52,7 +49,6 @@ XMPR QB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XMNK QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ weak keeper, overridden by set and clear
 XMPK QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout QB Q VDD VSS gdb_ctrl_inv
-XC QB VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 .ends gdb_ctrl_latch
 
 
@@ -79,31 +75,24 @@ XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.4
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gdb_ctrl_tap
 
-* ring stage replica
-* A copy of gsro_stage, device for device, so that the T_0 chain and the wait follow the ring's
-* stage delay over corners. tests/test_netlists.py checks that the two stay identical.
-.subckt gdb_ctrl_stage IN OUT RUN RUNB FAST FASTB VBP VBN VDD VSS
+* ramp stage
+* The ring stage's input inverter, clear and current devices, with the load placed outside so that one
+* stage can ramp as long as several. The run switch is left out. The output switch takes the inverted
+* input in place of RUNB, so both sources are off while IN is low and the stage draws no current
+* while it waits.
+.subckt gdb_ctrl_ramp IN OUT VBP VDD VSS
 
 * sense the input
-XMPA X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ same inverter as the loop tap
+XMPA X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNA X IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNR OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long for a soft clear, which costs the simulator far fewer iterations
+XMNR OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ soft clear, as in the ring
 
-* starved current
-* The run and fast switches are PMOS with their gates at VSS, so PJ rests about one PMOS
-* threshold above VSS while OUT ramps below it. The sources then stay saturated and their
-* drain capacitance stays off OUT for the whole ramp.
-XMPF PF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.2 l=2 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ 1.65 bias units, about 8 uA
-XMPS PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slow current, about 1/32 of the fast one
-XMPT PJ FASTB PF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD VSS RUN PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same size as XMPG, so PJ keeps its level while frozen
-XMPG OUT RUNB PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* load
-* Gate oxide over an inverted channel moves about 4 % over the corners, against 15 to 20 % for
-* a small MIM capacitor, and the electrode does not move at all.
-XML OUT VDD OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.84 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends gdb_ctrl_stage
+* gated current
+XMPF PF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13.2 l=2 ad=3.828 as=3.828 pd=26.98 ps=26.98   $ the ring's fast source, about 8 uA
+XMPS PJ VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ kept, because the ring's fast ramp carries the slow current too
+XMPT PJ VSS PF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPG OUT X PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gdb_ctrl_ramp
 
 .subckt gdb_ctrl CLK OUT1 OUT2 OUT3 QE VBP VBN EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS
 
@@ -121,20 +110,18 @@ Xw2c W2B W2C VDD VSS gdb_ctrl_slowinv
 Xr2b D2 W2C CLKB OUT2 RST2B VDD VSS gdb_ctrl_aoi22
 Xr2 RST2B RST2 VDD VSS gdb_ctrl_inv
 
-* rest of the wait in ring stages
-* A ring stage delays only a rising input, by one ramp, and clears at once on a falling one, so the
-* chain takes the delayed phase W2B. Three stages make the wait about one ring period longer, so the
-* second buffer's reset is over long before its store starts, and the earliest release follows T_H.
-Xtd1 W2B TD1 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xtd2 TD1 TD2 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xtd3 TD2 TD3 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xtdb TD3 TDB VDD VSS gdb_ctrl_inv
+* rest of the wait in one ramp
+* A ramp delays only a rising input and clears at once on a falling one, so it takes the delayed
+* phase W2B. Six ring loads make the wait about one ring period longer, so the second buffer's reset
+* is over long before its store starts, and the earliest release follows T_H.
+Xtd W2B TD VBP VDD VSS gdb_ctrl_ramp
+XLTD TD VDD TD VSS sky130_fd_pr__nfet_01v8 w=6 l=0.84 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ six ring-stage loads
+Xtdb TD TDB VDD VSS gdb_ctrl_inv
 
 * end the wait with the phase
 * The undelayed phase gates the wait, so the wait drops at the clock fall with no glitch on EN1 and EN3.
 Xd2d D2B TDB D2D VDD VSS gdb_ctrl_nor2
 Xd2db D2D D2DB VDD VSS gdb_ctrl_inv
-XCD2D D2D VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * playback of the first and third buffers
 Xd1 OUT1 D2D CLKI D1 D1B VDD VSS gdb_ctrl_latch
@@ -163,27 +150,19 @@ Xqeb QE QEB VDD VSS gdb_ctrl_inv
 Xqs QE D3 CLKI QS QSB VDD VSS gdb_ctrl_latch
 Xqd QEB QS CLKI QD QDB VDD VSS gdb_ctrl_latch
 
-* T_0 from the release in ring stages
-* The release is the rise of D3, which the stages delay by one ramp each.
-Xt01 D3 T01 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt02 T01 T02 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt03 T02 T03 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt04 T03 T04 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt05 T04 T05 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt06 T05 T06 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt07 T06 T07 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt08 T07 T08 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt09 T08 T09 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
-Xt10 T09 T10 VDD VSS VDD VSS VBP VBN VDD VSS gdb_ctrl_stage
+* T_0 from the release in one ramp
+* The release is the rise of D3. The load is gate oxide of the ring's channel length, so T_0
+* follows the ring's stage delay over the transistor corners, as a MIM load would not.
+Xt0r D3 T0 VBP VDD VSS gdb_ctrl_ramp
+XLT0 T0 VDD T0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.84 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 ring-stage loads, about ten ring-stage ramps
 
 * replica of the ring's RO taps and the detector's flip-flop
-Xt0ra T10 T0RA VDD VSS gdb_ctrl_tap
+Xt0ra T0 T0RA VDD VSS gdb_ctrl_tap
 Xt0ro T0RA T0RO VDD VSS gdb_ctrl_inv
 Xt0 T0RO D3 CLKI T0D T0DB VDD VSS gdb_ctrl_latch
 
 * store window of the first and third buffers
 Xwin QDB T0D WIN VDD VSS gdb_ctrl_nor2
-XCWIN WIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * second buffer: playback, then store of the first buffer's playback
 * The raw clock gates the store term, so it drops at the clock fall before the latches clear and
@@ -199,11 +178,6 @@ Xe1 D2DB K1B CLKB EN1 VDD VSS gdb_ctrl_nor3
 * third buffer: playback, then store
 Xk3 D3B WIN K3B VDD VSS gdb_ctrl_nor2
 Xe3 D2DB K3B CLKB EN3 VDD VSS gdb_ctrl_nor3
-
-* hold the enables under step control
-XCEN1 EN1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XCEN2 EN2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XCEN3 EN3 VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * estimate the control wiring
 C_GATE GATE VSS 5f
