@@ -1,6 +1,7 @@
 """Loop fit and checks on the output of benches/sequencer.sp."""
 
 import argparse
+import math
 import sys
 
 import cycles as loop
@@ -37,6 +38,42 @@ def read_log(text):
     return t_h, cycles, current
 
 
+def path_fit(gates, values, first):
+    """Fit of T_g[k] on values[k-1] and values[k-2], the third and first buffers' paths.
+
+    Returns both coefficients, their standard errors and the rms residual.
+    """
+    rows = [(values[k - 1], values[k - 2], 1.0) for k in range(max(first, 2), len(gates))]
+    ys = [gates[k] for k in range(max(first, 2), len(gates))]
+    if len(rows) < 5:
+        raise MeasureError(f"{len(rows)} cycles are too few for a path fit")
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
+    right = [sum(r[i] * y for r, y in zip(rows, ys)) for i in range(3)]
+
+    # invert the normal matrix by Gauss-Jordan elimination
+    size = len(normal)
+    augmented = [normal[i] + [float(i == j) for j in range(size)] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(augmented[row][column]))
+        if abs(augmented[pivot][column]) < 1e-12:
+            raise MeasureError("the path fit is singular")
+        augmented[column], augmented[pivot] = augmented[pivot], augmented[column]
+        scale = augmented[column][column]
+        augmented[column] = [value / scale for value in augmented[column]]
+        for row in range(size):
+            if row != column:
+                factor = augmented[row][column]
+                augmented[row] = [a - factor * b for a, b in zip(augmented[row], augmented[column])]
+    inverse = [row[size:] for row in augmented]
+    coefficients = [sum(inverse[i][j] * right[j] for j in range(size)) for i in range(size)]
+
+    residuals = [y - sum(c * x for c, x in zip(coefficients, r)) for r, y in zip(rows, ys)]
+    variance = sum(e * e for e in residuals) / (len(rows) - size)
+    errors = [math.sqrt(variance * inverse[i][i]) for i in range(2)]
+    rms = math.sqrt(sum(e * e for e in residuals) / len(rows))
+    return coefficients[0], coefficients[1], errors[0], errors[1], rms
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="ngspice output of the bench")
@@ -61,6 +98,12 @@ def main():
     # fit the gate against the last two pulses
     ordered = [cycles[k] for k in sorted(cycles)]
     slope, intercept, rms = loop.loop_fit([c["tg"] for c in ordered], [c["tqm"] for c in ordered], args.first - 1)
+
+    # fit each buffer path on its own, against QE and against the store windows
+    # The store fit shows the buffers' own gain, free of any error between QE and the window stored.
+    gates = [c["tg"] for c in ordered]
+    paths = {"qe": path_fit(gates, [c["tqm"] for c in ordered], args.first - 1),
+             "store": path_fit(gates, [-c["store"] for c in ordered], args.first - 1)}
 
     # collect the checks over the same cycles
     window = [cycles[k] for k in sorted(cycles) if k >= args.first]
@@ -89,6 +132,12 @@ def main():
         figures[f"reset{unit}_max_ns"] = max(c["rst" + unit] for c in window)
         figures[f"reset_gap{unit}_min_ns"] = min(c["gap" + unit] for c in window)
         figures[f"residue{unit}_max_mv"] = max(abs(c["res" + unit]) for c in window)
+    for source, (third, first, third_error, first_error, path_rms) in paths.items():
+        figures[f"path3_{source}"] = third
+        figures[f"path3_{source}_error"] = third_error
+        figures[f"path1_{source}"] = -first
+        figures[f"path1_{source}_error"] = first_error
+        figures[f"path_{source}_residual_ns"] = path_rms
     if current is not None:
         figures["i_ctrl_ua"] = current
     for name, value in figures.items():
