@@ -94,6 +94,7 @@ XMPT PJ VSS PF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMPG OUT X PJ VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gdb_ctrl_ramp
 
+* VBN is not used. The pin stays so that existing instances remain valid.
 .subckt gdb_ctrl CLK OUT1 OUT2 OUT3 QE VBP VBN EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS
 
 * buffer the clock
