@@ -12,20 +12,17 @@ COLUMNS = ["k", "tg", "trel", "tqm", "pulses", "out1", "out2", "out3", "rst1", "
 
 
 def read_log(text):
-    """The ring period, the rows of the cycle table and the sequencer's supply current (None if absent).
+    """The ring period and the rows of the cycle table that the bench printed.
 
     A cycle line with the wrong number of fields, a field that is not a finite number, or a missing
     ring period fails.
     """
     t_h = None
-    current = None
     cycles = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if line.startswith("t_h_ns ="):
             t_h = finite(words[2] if len(words) > 2 else None, f"line {number}")
-        elif line.startswith("i_ctrl_ua ="):
-            current = finite(words[2] if len(words) > 2 else None, f"line {number}")
         elif words[:1] == ["cycle"] and words[1:2] != ["columns:"]:
             if len(words) != len(COLUMNS) + 1:
                 raise MeasureError(f"line {number} has {len(words) - 1} fields, not {len(COLUMNS)}")
@@ -35,7 +32,16 @@ def read_log(text):
         raise MeasureError("the log has no ring period")
     if not cycles:
         raise MeasureError("the log has no cycle table")
-    return t_h, cycles, current
+    return t_h, cycles
+
+
+def read_current(text):
+    """The sequencer's mean supply current in uA, or None if the bench did not print it."""
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if line.startswith("i_ctrl_ua ="):
+            return finite(words[2] if len(words) > 2 else None, f"line {number}")
+    return None
 
 
 def path_fit(gates, values, first):
@@ -81,7 +87,9 @@ def main():
     args = parser.parse_args()
 
     with open(args.log) as log:
-        t_h, cycles, current = read_log(log.read())
+        text = log.read()
+    t_h, cycles = read_log(text)
+    current = read_current(text)
     print(f"read {len(cycles)} cycles, T_H {t_h} ns")
     if sorted(cycles) != list(range(1, len(cycles) + 1)) or len(cycles) < args.first + 3:
         raise MeasureError(f"cycles {sorted(cycles)} are not a run from 1 long enough for the fit")

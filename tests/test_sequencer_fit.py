@@ -19,8 +19,7 @@ LOG = "\n".join(["t_h_ns = 5.0", "cycle columns: k tg_ns trel_ns", cycle_line(1,
 
 
 def test_log_known_answer():
-    t_h, cycles, current = sequencer_fit.read_log(LOG)
-    assert current is None
+    t_h, cycles = sequencer_fit.read_log(LOG)
     assert t_h == 5.0
     assert sorted(cycles) == [1, 2]
     assert (cycles[2]["tg"], cycles[2]["trel"], cycles[2]["tqm"], cycles[1]["t0"]) == (18.5, 19.0, 6.0, 13.0)
