@@ -138,7 +138,9 @@ while k le 18
   meas tran tr2 when v(ro)=$&half rise=2 td=$&ts
   meas tran tqr when v(qe)=$&half rise=1 td=$&ts
   meas tran tqf when v(qe)=$&half fall=1 td=$&tqr
-  meas tran tqr2 when v(qe)=$&half rise=1 td=$&tqf
+  if k lt 18
+    meas tran tqr2 when v(qe)=$&half rise=1 td=$&tqf
+  end
   let level = k gt 9
   let first_ns = (tr1 - tgf)*1e9
   let second_th = (tr2 - tgf)/th

@@ -11,7 +11,7 @@ XMNR ROB RO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * first master: ring low seen
 * Set whenever RO is low and cleared only while GATE and RO are both high, so a ring frozen low
 * releases with this master already set and a rise right after the release counts as the first.
-* Every latch pulls its nodes down through NMOS and up only through l=1 PMOS, which the set stack
+* Every latch pulls its nodes down through NMOS and up only through long PMOS, which the set stack
 * and the clear overpower. A rising node takes a few tenths of a ns, so the next stage sees it after
 * the ring edge that set it, and no latch can change state within one 0.5 ns time step unless a set
 * or clear path drives it.
@@ -42,7 +42,7 @@ XMNC4 NC ROB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMNC5 M2 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second slave: second rise
-XMPD1 Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD1 Q2 Q2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ shorter than the rest, because Q2 ends QE
 XMND1 Q2 Q2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2 Q2B Q2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMND2 Q2B Q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
