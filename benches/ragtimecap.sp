@@ -1,7 +1,8 @@
 * ragtimecap whole circuit
 * Run from a folder that holds header.spice (the corner's models, temperature and vdd),
 * cells.spice (the block netlists and spice/ragtimecap.spice) and case.spice (the .param
-* lines below that differ, and any .ic lines). The benches write these three and read waves.txt.
+* lines below that differ, any .ic lines, and an .options line for another integration method).
+* The benches write these three and read waves.txt.
 
 * run parameters: electrode in pF, trim codes, supply ramp and cycles
 .param vdd=1.8 cx=4.5 gain=128 ofs=128 ramp=0.3 cycles=50
@@ -21,7 +22,6 @@
 
 .include header.spice
 .include cells.spice
-.include case.spice
 
 * supply, held from t=0 when ramp is 0
 VDD VDD 0 PWL(0 {ramp > 0 ? 0 : vdd} {max(ramp, 0.001)*1e-6} {vdd})
@@ -94,6 +94,7 @@ CL6 C6 0 10f
 
 * start from rest with no operating point, the step capped
 .options method=gear reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
+.include case.spice
 .tran {step_ns*1e-9} {(cycles + 0.8)*1e-6} uic
 
 .control

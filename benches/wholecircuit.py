@@ -110,7 +110,7 @@ class Case:
     events lists (kind, capacitance in pF or 0, start in us, stop in us): an extra electrode
     capacitance switched in, or a short of the electrode, over that window. The deck takes one of each.
     initial maps node names to start voltages (uic, so only with the supply held from t=0).
-    settings overrides the deck's simulator settings (step_ns, reltol, abstol, vntol, chgtol, trtol).
+    settings overrides the deck's simulator settings (step_ns, reltol, abstol, vntol, chgtol, trtol, method).
     """
 
     cx_pf: float
@@ -138,7 +138,8 @@ class Case:
         if self.initial and self.ramp_us > 0:
             raise RunError("start voltages need the supply held from t=0")
         lines += [f".ic v({node})={value:.4f}" for node, value in sorted(self.initial.items())]
-        lines += [f".param {setting}={value:g}" for setting, value in sorted(self.settings.items())]
+        for setting, value in sorted(self.settings.items()):
+            lines.append(f".options method={value}" if setting == "method" else f".param {setting}={value:g}")
         return "\n".join(lines) + "\n"
 
 
