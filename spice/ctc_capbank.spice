@@ -3,6 +3,8 @@
 * Bit i is 2^i unit cells of 1.6 um square with 2^i unit switches, so the bit weights are exact.
 * The switches are l=0.5 because l=0.15 leaks enough at ff 85 C to keep a third of an off cell's
 * capacitance on the node.
+* The bottom plates B0 to B7 of bits that are off float, by design, on their own MIM capacitors.
+* Tying them off would turn the bit on.
 .subckt ctc_capbank O0 O1 O2 O3 O4 O5 O6 O7 TOP VDD VSS
 
 * bits of 2^i unit cells

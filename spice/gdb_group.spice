@@ -10,6 +10,8 @@ XMSW CAS ENB SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMCAS HOLD VBPC CAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short cascode, little channel charge to drain into HOLD
 
 * hold and reset
+* HOLD is the one node here that floats, by design: it keeps the stored time on its MIM capacitor
+* from the store to the playback, so no keeper may touch it.
 XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5   $ 186 fF sets T_off to 12.5 ns at tt; bottom plate on VSS, so no plate parasitic
 XMRST HOLD RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clears HOLD well inside a 2 ns reset at ss
 
