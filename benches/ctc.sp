@@ -11,7 +11,7 @@ VSS VSS 0 0
 IREF VDD IREF 20u
 RREF VDD IREF 1meg
 CREF VDD IREF 2p
-XB IREF VBP VBPC VBPG VDD VSS bias
+XB IREF VBP VBPC VDD VSS bias
 
 * clock: 1 MHz, 50 % duty, 1 ns edges, 50 Ohm source; low for the first 500 ns
 VCK CKS 0 PULSE(0 {vdd} 500n 1n 1n 499n 1000n)

@@ -14,7 +14,7 @@ VDDG VDDG 0 {vdd}
 IREF VDD IREF 20u
 RIREF VDD IREF 1meg
 CIREF VDD IREF 2p
-XBIAS IREF VBP VBPC VBPG VDD 0 bias
+XBIAS IREF VBP VBPC VDD 0 bias
 
 * control waveforms
 * A short EN pulse under the first reset leaves the cascode node as a store one
@@ -39,7 +39,7 @@ RRST2 RSTS RST2 1k
 RRST3 RSTS RST3 1k
 
 * device under test and its loads
-XDUT EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBPG VBPC VDDG 0 gdb_group
+XDUT EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 IREF VBPC VDDG 0 gdb_group
 COUT1 OUT1 0 10f
 COUT2 OUT2 0 10f
 COUT3 OUT3 0 10f

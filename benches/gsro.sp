@@ -17,7 +17,7 @@ VDDX VDDX 0 {vdd}
 IREF 0 IREF 20u
 RREF IREF 0 1meg
 CREF IREF 0 2p
-XB IREF VBP VBPC VBPG VDDB 0 bias
+XB IREF VBP VBPC VDDB 0 bias
 
 * clock, 1 MHz from 50 Ohm
 VCLK CLKS 0 PULSE(0 {vdd} 5n 1n 1n 499n 1000n)

@@ -14,7 +14,7 @@ VDD VDD 0 PWL(0 {start_tripped*vdd} 100n {vdd})
 IREF 0 IREF 20u
 RIREF IREF 0 1meg
 CIREF IREF 0 2p
-XB IREF VBP VBPC VBPG VDD 0 bias
+XB IREF VBP VBPC VDD 0 bias
 
 * clock, 1 MHz from 50 Ohm
 VCLK CLKS 0 PULSE(0 {vdd} 500n 1n 1n 499n 1u)
@@ -42,7 +42,7 @@ XMNT TIN TINN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * blocks under test
 XR TIN GATE VBP IREF RO VDD 0 gsro
 XQ GATE RO CLK QE VDD 0 qegen
-XG EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBPG VBPC VDD 0 gdb_group
+XG EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 IREF VBPC VDD 0 gdb_group
 XS CLK OUT1 OUT2 OUT3 QE VBP IREF EN1 RST1 EN2 RST2 EN3 RST3 GATE VDDS 0 gdb_ctrl
 
 * probe the sequencer's supply
@@ -105,7 +105,10 @@ while k le 20
   meas tran tgf when v(gate)=$&half fall=1 td=$&tgr
   meas tran tqr when v(qe)=$&half rise=1 td=$&ts
   meas tran tqf when v(qe)=$&half fall=1 td=$&tqr
-  meas tran tqr2 when v(qe)=$&half rise=1 td=$&tqf
+  * the last cycle has no next pulse to look for
+  if k lt 20
+    meas tran tqr2 when v(qe)=$&half rise=1 td=$&tqf
+  end
   let tg_ns = (tgf - tgr)*1e9
   let trel_ns = (tgf - tclk)*1e9
   let tqm_ns = (tqf - tqr)*1e9

@@ -16,7 +16,7 @@ def slope_deck(setup):
     vdd = setup.vdd
     lines = ["* ragtimecap trim slopes", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
              f"VDD VDD 0 {vdd}", "IREF 0 IREF 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 2p",
-             "Xbias IREF VBP VBPC VBPG VDD 0 bias",
+             "Xbias IREF VBP VBPC VDD 0 bias",
              f"VCLK CLKS 0 PULSE(0 {vdd} 0.1u 1n 1n 499n 1u)", "RCLK CLKS CLK 50",
              f"VHIGH HIGH 0 {vdd}", "VLOW LOW 0 0"]
     for name, cx, gain, offset in SLOPE_COPIES:

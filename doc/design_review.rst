@@ -212,7 +212,7 @@ Two more cases were found by reading. Both held.
      - Severity
      - Fix or reason for none
      - Test or run
-   * - S1
+   * - C1
      - If GDB1 and GDB3 never store, the gate is constant at the mean of the correct gate and the
        converter is only first order, yet every locked row passes.
      - serious
@@ -220,7 +220,7 @@ Two more cases were found by reading. Both held.
      - Row loop from the ``function`` runs. It reads 0.890 at tt (hand run ``val_loop``), so the
        loop is not yet good enough for the planted fault that ties the store window shut, nor for the
        mismatch run (signoff/pending, ``loop``, ``loop_mismatch``).
-   * - S2
+   * - C2
      - The noise budget averages flicker noise as if it were white, so a part can miss 56 dB while the
        model reports about 62 dB.
      - serious

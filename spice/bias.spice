@@ -1,5 +1,5 @@
 * Bias lines
-.subckt bias IREF VBP VBPC VBPG VDD VSS
+.subckt bias IREF VBP VBPC VDD VSS
 
 * take the reference current
 XMNREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 20 uA as four 5 uA NMOS units, long for matching
@@ -9,14 +9,6 @@ XMNP VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMPD NX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ two 5 uA PMOS units (w=8 l=2), about 0.2 V overdrive
 XMPDC VBP VBPC NX VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ cascode keeps the diode at the same drain voltage as the copies
 
-* mirror into the buffers' own line
-* The buffers store while the ring and the T_0 stage switch and play back while both rest. On the
-* ring's line those edges moved the buffer current between the two phases, which scales every stored
-* time, so the buffers take their gate from a diode of their own.
-XMNG VBPG IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 5 uA
-XMPG NG VBPG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ one 5 uA PMOS unit, the density of XMPD
-XMPGC VBPG VBPC NG VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ as XMPDC
-
 * set the cascode gate
 XMNC VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 5 uA
 XMPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=3.38 ps=3.38      $ narrow diode puts VBPC about two overdrives below VBP
@@ -24,6 +16,5 @@ XMPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=3.
 * estimate the bias line wiring
 C_VBP VBP VSS 50f    $ wire load to the far blocks
 C_VBPC VBPC VSS 50f  $ wire load to the far blocks
-C_VBPG VBPG VSS 30f  $ wire load to the buffers
 C_IREF IREF VSS 50f    $ wire load to the far blocks
 .ends bias

@@ -1,11 +1,21 @@
 * Gated-delay buffer group
 
-.subckt gdb_group_unit EN RST OUT VBP VBPC VDD VSS
+.subckt gdb_group_unit EN RST OUT IREF VBPC VDD VSS
+
+* mirror IREF into a gate line of its own
+* Only this buffer's own switching then moves its source's gate, and it does so alike in the store
+* and in the playback. On a line shared by the three buffers, the second buffer's store began with
+* the playbacks of the first and third, and the larger kick lowered their playback current by a few
+* percent against the store, which showed as a loop gain of about 1.05.
+XMNB VB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 5 uA, one quarter of the IREF diode
+XMPB NB VB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ one 5 uA bias unit
+XMPBC VB VBPC NB VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode as in the bias cell
+XDEC VDD VB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ about 2 pF of gate keeps the kick of a start small and slow
 
 * gate the cascode source
 * The switch sits between mirror and cascode, where the swing is small, so
 * its charge and the cascode's stay out of HOLD as far as possible.
-XMSRC SRC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 12 uA; l=1 as in the ring, small gate charge into VBP
+XMSRC SRC VB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ about 12 uA; l=1 as in the ring, small gate charge into VB
 XMSW CAS ENB SRC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch, little channel charge
 XMCAS HOLD VBPC CAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short cascode, little channel charge to drain into HOLD
 
@@ -42,15 +52,10 @@ XMB3P OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMB3N OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gdb_group_unit
 
-.subckt gdb_group EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBP VBPC VDD VSS
+.subckt gdb_group EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 IREF VBPC VDD VSS
 
 * place three matched buffers
-XU1 EN1 RST1 OUT1 VBP VBPC VDD VSS gdb_group_unit
-XU2 EN2 RST2 OUT2 VBP VBPC VDD VSS gdb_group_unit
-XU3 EN3 RST3 OUT3 VBP VBPC VDD VSS gdb_group_unit
-
-* decouple VBP
-* A source that starts pulls gate charge from VBP. The local capacitor keeps the
-* dip small and slow, so the current stays near linear over a playback.
-XDECVBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ about 2 pF of gate
+XU1 EN1 RST1 OUT1 IREF VBPC VDD VSS gdb_group_unit
+XU2 EN2 RST2 OUT2 IREF VBPC VDD VSS gdb_group_unit
+XU3 EN3 RST3 OUT3 IREF VBPC VDD VSS gdb_group_unit
 .ends gdb_group

@@ -2,7 +2,7 @@
 .subckt ragtimecap VDD VSS IREF CLK CX G0 G1 G2 G3 G4 G5 G6 G7 O0 O1 O2 O3 O4 O5 O6 O7 C0 C1 C2 C3 C4 C5 C6
 
 * bias and capacitance-to-time converter
-Xbias IREF VBP VBPC VBPG VDD VSS bias
+Xbias IREF VBP VBPC VDD VSS bias
 Xsource G0 G1 G2 G3 G4 G5 G6 G7 VBP VBPC CX VDD VSS ctc_source
 Xbank O0 O1 O2 O3 O4 O5 O6 O7 CX VDD VSS ctc_capbank
 Xcomparator CX CLK TIN VDD VSS ctc_comparator
@@ -13,7 +13,7 @@ Xqe GATE RO CLK QE VDD VSS qegen
 Xcounter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS counter
 
 * residue loop
-Xbuffers EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 VBPG VBPC VDD VSS gdb_group
+Xbuffers EN1 RST1 OUT1 EN2 RST2 OUT2 EN3 RST3 OUT3 IREF VBPC VDD VSS gdb_group
 Xsequencer CLK OUT1 OUT2 OUT3 QE VBP IREF EN1 RST1 EN2 RST2 EN3 RST3 GATE VDD VSS gdb_ctrl
 
 * estimate the long nets between blocks
@@ -24,6 +24,5 @@ C_RO RO VSS 10f
 C_QE QE VSS 5f
 C_VBP VBP VSS 30f
 C_VBPC VBPC VSS 30f
-C_VBPG VBPG VSS 20f
 C_IREF IREF VSS 30f
 .ends ragtimecap
