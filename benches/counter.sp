@@ -45,7 +45,10 @@ XMNR RO ROB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 C_RO RO 0 10f
 
 * block under test
-XC RO CLK C0 C1 C2 C3 C4 C5 C6 VDDC 0 counter
+* Set lpd_done=3 to stretch the clear to about 2 ns. The simulator then crosses the clear in steps
+* of up to 0.5 ns, as in the whole circuit, where the trapezoidal rule once started counts wrong.
+.param lpd_done=1.1
+XC RO CLK C0 C1 C2 C3 C4 C5 C6 VDDC 0 counter LPD_DONE={lpd_done}
 
 * code lines
 C_C0 C0 0 10f
@@ -62,7 +65,7 @@ C_C6 C6 0 10f
 .control
 save v(ro) v(clk) v(vddc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(xc.load) v(xc.loadb) v(xc.rst) v(xc.qb0) v(xc.qb1) v(xc.qb2) v(xc.qb3) v(xc.qb4) v(xc.qb5) v(xc.qb6) i(vddc)
 tran 0.05n 9060n 0 0.5n uic
-rusage time tranpoints traniter
+rusage all
 
 meas tran vs find v(vddc) at=10n
 let vmid = vs/2

@@ -73,14 +73,14 @@ XMPO OUT SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMNO OUT SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_delay
 
-.subckt counter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS
+.subckt counter RO CLK C0 C1 C2 C3 C4 C5 C6 VDD VSS params: LPD_DONE=1.1
 
 * time the frozen window from the CLK rise
 * OPEN follows CLK by 3.2 ns (ff) to 4.9 ns (ss), then CLOSE, CLEAR and DONE follow in turn.
 XD1 CLK OPENB OPEN VDD VSS counter_delay LPD=6 WCP=1.65 LCP=1.65
 XD2 OPEN CLOSEB CLOSE VDD VSS counter_delay LPD=1.1 WCP=1.4 LCP=1.4
 XD3 CLOSE CLEARB CLEAR VDD VSS counter_delay LPD=2.5 WCP=1.5 LCP=1.5
-XD4 CLEAR DONEB DONE VDD VSS counter_delay LPD=1.1 WCP=1.5 LCP=1.5
+XD4 CLEAR DONEB DONE VDD VSS counter_delay LPD={LPD_DONE} WCP=1.5 LCP=1.5
 
 * load the capture register from OPEN until CLOSE
 XMPO1 OPENN OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
