@@ -3,15 +3,15 @@
 * Toggle stage for bit 0, which switches on every RO edge
 * Channels of 0.3 um keep its edges softer than those of the stages above. With 0.5 um in bits 0
 * and 1 the ripple from 63 to 64 took 4.2 ns at ss against 0.9 ns at ff.
-.subckt counter_toggle_first CK QB X RST TOP VDD VSS
+.subckt counter_toggle_first CK QB X RST TOP PRE VDD VSS
 XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge, so a new QB cannot cut it short
 
-XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 Y CK PRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ wide, Y is gone before X falls
 XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as MN2
-XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ overrides MP3 when RO is low
+XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, see the clear below
 
 XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ at VSS, so C never floats against the RO edge
@@ -20,15 +20,15 @@ XMN5 QB Y C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42
 
 * Toggle stage for bits 1 to 6
 * Every PMOS on a held node has l=0.25, which leaks about 50 pA at ff 85 C against 4 nA at l=0.15.
-.subckt counter_toggle CK QB X RST TOP VDD VSS
+.subckt counter_toggle CK QB X RST TOP PRE VDD VSS
 XMP1 A QB TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 X CK A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 X QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slower than the Y discharge
 
-XMP3 Y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 Y CK PRE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 Y X B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN3 B CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ overrides MP3 at 127, when every CK is low
+XMNR Y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, see the clear below
 
 XMP4 QB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN4 C CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,14 +93,18 @@ XMPL3 LOADB LOAD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMNL3 LOADB LOAD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clear the counter from CLEAR until DONE
-* RST falls slowly, over about 0.7 ns at ss. A sharp fall left the floating Y nodes of the cleared
-* stages at 0.7 to 0.9 V after the time step in which it fell, and the next count started wrong.
+* The clear devices on Y are weak (l=1), so that Y is not stiff against a 0.5 ns time step. A stiff
+* node rings from step to step under the trapezoidal rule, and a strong clear left the Y nodes that
+* float after it 0.8 to 1.1 V high when it let go. PRE cuts the precharge while RST is high, so the
+* weak clear need not override it.
 XMPO3 CLEARN CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO3 CLEARN CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPR1 RSTP CLEARN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ drives seven reset gates
-XMPR2 RST DONE RSTP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ as MPR1
+XMPR1 RSTP CLEARN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62   $ drives seven long reset gates
+XMPR2 RST DONE RSTP VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62   $ as MPR1
 XMNR1 RST CLEARN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNR2 RST DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, slow release
+XMNR2 RST DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPP PRE RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ feeds every precharge device
+XMNP PRE RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * count rising RO edges
 * X of bit k is high only while bits k and k-1 are both 1, so X2, X4 and X6 are all high at
@@ -108,13 +112,13 @@ XMNR2 RST DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 
 XMPH1 H X2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to cut leakage into X0 at 127
 XMPH2 H X4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as MPH1
 XMPH3 H X6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as MPH1
-XT0 RO QB0 X0 RST H VDD VSS counter_toggle_first
-XT1 QB0 QB1 X1 RST VDD VDD VSS counter_toggle
-XT2 QB1 QB2 X2 RST VDD VDD VSS counter_toggle
-XT3 QB2 QB3 X3 RST VDD VDD VSS counter_toggle
-XT4 QB3 QB4 X4 RST VDD VDD VSS counter_toggle
-XT5 QB4 QB5 X5 RST VDD VDD VSS counter_toggle
-XT6 QB5 QB6 X6 RST VDD VDD VSS counter_toggle
+XT0 RO QB0 X0 RST H PRE VDD VSS counter_toggle_first
+XT1 QB0 QB1 X1 RST VDD PRE VDD VSS counter_toggle
+XT2 QB1 QB2 X2 RST VDD PRE VDD VSS counter_toggle
+XT3 QB2 QB3 X3 RST VDD PRE VDD VSS counter_toggle
+XT4 QB3 QB4 X4 RST VDD PRE VDD VSS counter_toggle
+XT5 QB4 QB5 X5 RST VDD PRE VDD VSS counter_toggle
+XT6 QB5 QB6 X6 RST VDD PRE VDD VSS counter_toggle
 
 * capture the count
 XQ0 QB0 C0 LOAD LOADB VDD VSS counter_capture
