@@ -1,5 +1,6 @@
 * Counter capture and reset bench
-.param vdd=1.8
+* vdd comes from the corner header. A value set here would override the header's and run every
+* corner at 1.8 V.
 
 .include spice/counter.spice
 
