@@ -61,7 +61,7 @@ C_C5 C5 0 10f
 C_C6 C6 0 10f
 
 * whole-circuit settings, with output at every time point so that the measures see the real steps
-.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=gear trtol=10
+.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=trap trtol=7
 
 .control
 save v(ro) v(clk) v(vddc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(xc.load) v(xc.loadb) v(xc.rst) v(xc.qb0) v(xc.qb1) v(xc.qb2) v(xc.qb3) v(xc.qb4) v(xc.qb5) v(xc.qb6) i(vddc)

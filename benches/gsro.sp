@@ -64,7 +64,7 @@ C_C6 C6 0 10f
 
 * Use the project's whole-circuit tolerances; interp is left out so that the edge measures use
 * the simulator's own time points.
-.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=gear trtol=10
+.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=trap trtol=7
 
 .control
 save v(ro) v(roref) v(gate) v(qe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(xc.qb0) v(xc.qb1) v(xc.qb2) v(xc.qb3) v(xc.qb4) v(xc.qb5) v(xc.qb6) i(vddr) i(vddq) i(vddc)

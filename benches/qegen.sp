@@ -107,7 +107,7 @@ XMNL1 QEB QE 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMPL2 QEX QE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNL2 QEX QE 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=gear trtol=10
+.options reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=trap trtol=7
 
 .control
 save v(vdd) v(clk) v(gate) v(ro) v(qe)

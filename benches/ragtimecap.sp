@@ -13,12 +13,11 @@
 * whole-circuit settings
 * chgtol 1e-15 C puts the ring's few-fF nodes under truncation-error control; at the default
 * 1e-14 C closed capture latches flipped inside unchecked steps. vntol 1e-4 V stops Newton from
-* chasing microvolts. Gear integration: with the trapezoidal rule, a counter node left floating as
-* its reset device turned off kept the rule's last step current and jumped by up to 1 V, and the
-* count started from a wrong value (doc/failures/counter-flips-whole-circuit.md). trtol 10 rather
-* than 7 to hold the cost: Gear at trtol 7 took 84 % more time than the trapezoidal rule, at trtol 10
-* 51 %, and reads T_H 3.2 % short of the fine reference (make converge does not pass).
-.param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=10
+* chasing microvolts. The trapezoidal rule takes about a third fewer time points than Gear's rule at
+* trtol 10, and on the ring alone it reads T_H within 0.5 % of a 0.1 ns reference where Gear's rule
+* reads 2.3 % short. It became usable once the counter's clear stopped leaving floating nodes behind
+* a ringing step (doc/failures/counter-clear-trap-ringing.md).
+.param step_ns=0.5 reltol=2e-3 abstol=1e-10 vntol=1e-4 chgtol=1e-15 trtol=7
 
 .include header.spice
 .include cells.spice
@@ -93,7 +92,7 @@ CL5 C5 0 10f
 CL6 C6 0 10f
 
 * start from rest with no operating point, the step capped
-.options method=gear reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
+.options method=trap reltol={reltol} abstol={abstol} vntol={vntol} chgtol={chgtol} trtol={trtol}
 .include case.spice
 .tran {step_ns*1e-9} {(cycles + 0.8)*1e-6} uic
 

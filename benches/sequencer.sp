@@ -65,7 +65,7 @@ C_OUT3 OUT3 0 10f
 .ic v(xg.xu1.hold)={start_tripped*vdd} v(xg.xu2.hold)={start_tripped*vdd} v(xg.xu3.hold)={start_tripped*vdd}
 + v(out1)={start_tripped*vdd} v(out2)={start_tripped*vdd} v(out3)={start_tripped*vdd}
 
-.options interp reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=gear trtol=10
+.options interp reltol=2e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-4 method=trap trtol=7
 
 .control
 save v(vdd) v(clk) v(tin) v(gate) v(ro) v(qe) v(en1) v(en2) v(en3) v(rst1) v(rst2) v(rst3)
