@@ -6,11 +6,11 @@ import re
 BITS = 7
 # Full scale spans 0 to 5 pF. The nominal line through the targets A1 = D(1 pF) and A4 = D(4 pF)
 # comes from the typical design at mid trim codes and never changes with corner or trim.
-# They are the mean codes over cycles 10 to 49 of the function runs at 1 and 4 pF in CI run
-# ci-67b2550 (schematic, tt, Gear's rule at trtol 10).
+# They are the mean codes over cycles 10 to 49 of 50-cycle whole-circuit runs at 1 and 4 pF at mid
+# codes (hand runs a3_mid_1p and a3_mid_4p: schematic, tt, trapezoidal rule at trtol 7).
 SPAN_PF = 5.0
-TARGET_A1 = 22.35
-TARGET_A4 = 49.375
+TARGET_A1 = 21.525
+TARGET_A4 = 46.8
 
 
 class MeasureError(ValueError):

@@ -228,3 +228,111 @@ Two more cases were found by reading. Both held.
        given to the model as slow correlated noise, and the in-band total budgeted below 0.1 ns rms
        at T_H = 4 ns.
      - signoff/pending, ``model``.
+
+Review of the second landing
+----------------------------
+
+A review read the rebuilt blocks, the whole-circuit deck, its drivers and signoff/, and ran the landed
+circuit by hand at tt, ss_1v62_0c and ff_1v98_85c with ``rusage all``. It found that the cost of a
+whole-circuit cycle lies in the structure of the circuit, not in the simulator settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - A whole-circuit cycle costs 44 CPU-s at 4.5 pF on a quiet machine against a budget of 12. Of 664
+       MOSFETs, 130 sit in 13 ring-stage copies of gdb_ctrl and 177 in the counter, whose floating nodes
+       force Gear's rule (72 % more time, T_H 3.2 % short).
+     - critical
+     - T_0 and the wait are one gated ramp stage each with a gate-oxide load (gdb_ctrl 273 to 172 MOSFETs),
+       qegen is four ratioed latches (48 to 38 MOSFETs), and the 15 MIM capacitors that only steered the
+       time step are gone. The counter clears its Y nodes through weak devices with the precharge cut
+       off, so the trapezoidal rule at trtol 7 no longer starts counts wrong (177 to 179 MOSFETs). Three
+       static counters were tried and each needed more devices. «S1STATE»
+     - Cost table in ``doc/verification.md`` «S1RUNS»
+   * - S2
+     - Function runs at mid codes and trim runs at trim codes double the whole-circuit cycles of a CI.
+     - serious
+     - One function bench a corner applies the corner's trim codes and gives function, tracking and
+       offset from the same five runs. Until the model's search exists, the codes come from 30-cycle
+       mid-code runs at 0, 1 and 4 pF and the CTC's trim slopes, and the untrimmed offset and spreads
+       come from those runs.
+     - ``function`` bench at every corner in CI; it prints the codes and where they came from.
+   * - S3
+     - A ring-stage copy in gdb_ctrl draws 7.9 uA while its input is low; gdb_ctrl draws 54.9 uA of the
+       core's 111.7 uA.
+     - serious
+     - The ramp stage takes its inverted input on its output switch, so both sources are off while it
+       waits. gdb_ctrl draws 1.1 uA at tt and 2.6 uA at ff in the sequencer bench (hand runs ``n3_*``).
+     - ``power`` bench; ``benches/sequencer.sp`` with its supply probe.
+   * - S4
+     - The loop row sits inside its own fit noise (slope 0.85 to 0.92, standard error 0.025 to 0.07).
+     - serious
+     - The loop row fits the two buffer paths as two coefficients pooled over the averaged cycles of the
+       five function runs, each run with its own intercept, and prints their standard errors, the single
+       slope with its reverse fit, and the fit against the stored windows. The low slope had a cause:
+       the old T_0 chain gave up gate charge into VBP while GDB1 and GDB3 stored, so they stored at a
+       lower current than they played back with (``doc/failures/ctrl-bias-pumping.md``). Each buffer now
+       also mirrors IREF into a gate line of its own. «S4STATE»
+     - Row loop from the ``function`` runs at every corner.
+   * - S5
+     - The README reads as a run log.
+     - minor
+     - The README is a product page; settings, convergence, cost and CI time are in
+       ``doc/verification.md``. The whole-circuit benches log each run's progress and cost as it ends.
+     - None needed.
+
+Review of the revised plan, second round
+----------------------------------------
+
+A reviewer read the specification, the revised lock and plan, and S1 to S5, by reading and calculation
+only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - Trim codes seeded from transistor runs at 1 and 4 pF set d1 = d4 = 0 by construction, so the
+       model's error never shows in tracking or offset.
+     - serious
+     - The function bench prints the codes and their source. Until the model's search supplies them,
+       the tracking and offset rows stay open; the figures against the seeded codes are printed as
+       ``seed_track_pct`` and ``seed_offset_pct``. No table of codes is committed.
+     - ``function`` bench; signoff/pending, rows tracking, offset and agreement.
+   * - Q2
+     - A loop row on the sequencer bench can pass while the whole circuit fails it.
+     - serious
+     - The loop row is the whole-circuit fit pooled over the five function runs. The sequencer bench
+       stays for diagnosis.
+     - Row loop at every corner.
+   * - Q3
+     - 60 sequencer cycles cannot resolve a slope to 0.01, and the CI count left out the block benches.
+     - serious
+     - The pooled fit covers 200 cycles and prints its standard errors. The CI table in
+       ``doc/verification.md`` counts every bench.
+     - CI run «CIRUN».
+   * - Q4
+     - A rule that no node floats collides with the storage nodes.
+     - serious
+     - The rule covers logic nodes. HOLD in ``spice/gdb_group.spice`` and the bank plates in
+       ``spice/ctc_capbank.spice`` float by design, on their large capacitors, and say so.
+     - ``gdb`` bench at every corner.
+   * - Q5
+     - A one-stage T_0 with a MIM load stops tracking T_H at ff with cap low.
+     - moderate
+     - The T_0 stage's load is gate oxide at the ring's channel length. T_0 - T_Qm,max is 0.87, 0.93,
+       0.87 and 0.89 T_H at tt, ss_1v62_0c, ff_1v98_85c and ss with passives low (20-cycle sequencer
+       runs ``seq_unit_*``, Gear's rule).
+     - ``benches/sequencer.sp``.
