@@ -114,9 +114,11 @@ this design's.
      - QE splits into two pulses when the first ring rise follows the release within about 2 ns.
      - serious
      - Two static master-slave flip-flops clocked by RO, cleared while GATE is high, with the first
-       master kept set when the ring is frozen low.
-     - Rows qe_least and qe_span. ``benches/sequencer.sp``: one pulse in every cycle at the three
-       corners.
+       master kept set when the ring is frozen low. They were rebuilt as four ratioed latches with long
+       pull-ups after the earlier ones still gave short pulses at ff_1v98_85c in a ring-driven hand deck
+       (``doc/failures/qegen-ring-driven-flips.md``).
+     - Rows qe_least and qe_span at every corner. ``benches/qegen.sp`` at tt, ss, ff and ff 1.62 V:
+       least 1.04 to 1.15 T_H with either integration method.
    * - R4
      - The captured code lines are dynamic, and closed capture latches flipped in simulation.
      - serious
@@ -140,8 +142,8 @@ this design's.
    * - R6
      - The whole-circuit benches never ran outside tt.
      - serious
-     - Not fixed. A whole-circuit cycle still costs several times the budget, so CI runs them at tt.
-     - signoff/pending, ``all_corners``.
+     - The switch is gone. function and startup run at every corner in CI, power and over-range at tt.
+     - CI run «CIRUN».
    * - R7
      - The whole-circuit decks were Python strings.
      - minor
@@ -174,10 +176,11 @@ A second reviewer read the specification and the revised plan, by reading and ca
      - The QE row and the T_0 margin leave out the detector's own delay, and short stores of about
        1.5 ns were never tested.
      - serious
-     - QE is judged by its least value and its span. The T_0 chain ends in a replica of the ring's
-       RO taps and the detector's flip-flop.
-     - Rows qe_least and qe_span. ``benches/sequencer.sp``: T_0 - T_Qm,max of 0.60, 0.43 and 0.76 T_H at
-       tt, ss and ff. ``gdb`` bench: a store of 0.15 T_off, rows gdb1_short to gdb3_short.
+     - QE is judged by its least value and its span. T_0 ends in a replica of the ring's RO taps and
+       the detector's flip-flop.
+     - Rows qe_least and qe_span. ``benches/sequencer.sp``: T_0 - T_Qm,max of 0.87, 0.93 and 0.87 T_H at
+       tt, ss and ff (hand runs ``seq_unit_*``). ``gdb`` bench: a store of 0.15 T_off, rows gdb1_short to
+       gdb3_short.
    * - P3
      - The CI budget does not close, and equal counts per cycle are the wrong convergence test.
      - serious
@@ -188,10 +191,11 @@ A second reviewer read the specification and the revised plan, by reading and ca
      - A ±10 % band on T_H is impossible, and the frozen window is shortest at ss 1.62 V 0 C with
        passives low.
      - serious
-     - The gain is judged as a ratio (gain_spread). The wait t_d is one ring period longer, made of
-       ring stages.
-     - Row window. ``benches/counter.sp`` at ss with passives low: reset over 1.27 ns before CLK + 11 ns.
-       ``benches/sequencer.sp``: earliest release 16.8, 20.6 and 13.8 ns after the CLK rise at tt, ss and ff.
+     - The gain is judged as a ratio (gain_spread). The wait t_d is about one ring period longer, from a
+       ramp stage with six ring-stage loads.
+     - Row window at every corner. ``benches/counter.sp``: reset over by CLK + 7.2, 9.6 and 6.4 ns at tt,
+       ss and ff, and at ss with passives low as at ss. ``benches/sequencer.sp``: earliest release 16.7,
+       21.8, 14.2 and 17.6 ns after the CLK rise at tt, ss, ff and ss with passives low (``seq_unit_*``).
    * - P5
      - The model error budget does not close against the (4 d1 - d4)/3 row.
      - minor
