@@ -129,19 +129,21 @@ def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=T
     return gain_code, min(255, max(0, round(offset)))
 
 
-COST_LINES = {"analysis time": r"Total analysis time \(seconds\)", "time points": r"Transient timepoints",
-              "Newton iterations": r"Transient iterations", "rejected points": r"Rejected timepoints"}
+COST_LINES = {"analysis time": r"Total analysis time \(seconds\)", "attempted points": r"Transient timepoints",
+              "Newton iterations": r"Transient iterations", "accepted points": r"Accepted timepoints",
+              "rejected points": r"Rejected timepoints"}
 
 
 def simulation_cost(log_text):
-    """Analysis seconds, accepted time points, Newton iterations and rejected points from ngspice's `rusage all`."""
+    """Analysis seconds, attempted time points, Newton iterations, accepted and rejected points from `rusage all`."""
     figures = []
     for what, label in COST_LINES.items():
         match = re.search(rf"(?m)^{label}\s*=\s*(\S+)\s*$", log_text)
         if not match:
             raise MeasureError(f"the log has no {what}")
         figures.append(finite(match[1], what))
-    seconds, points, iterations, rejected = figures
-    if seconds <= 0 or points <= 0 or iterations < points or rejected < 0:
-        raise MeasureError(f"implausible cost: {seconds} s, {points} points, {iterations} iterations, {rejected} rejected")
-    return seconds, int(points), int(iterations), int(rejected)
+    seconds, points, iterations, accepted, rejected = figures
+    if seconds <= 0 or points <= 0 or iterations < points or accepted + rejected != points:
+        raise MeasureError(f"implausible cost: {seconds} s, {points} points ({accepted} accepted, {rejected} rejected), "
+                           f"{iterations} iterations")
+    return seconds, int(points), int(iterations), int(accepted), int(rejected)

@@ -167,10 +167,10 @@ def run(setup, name, case):
     (folder / "cells.spice").write_text(f'.include "{setup.netlist}"\n.include "{ROOT}/spice/ragtimecap.spice"\n')
     (folder / "case.spice").write_text(case.text(name))
     output = ngspice(folder, setup.environment)
-    seconds, points, iterations, rejected = measure.simulation_cost(output)
+    seconds, points, iterations, accepted, rejected = measure.simulation_cost(output)
     sample_us = sample_times_us(case.cycles)
     simulated_us = sample_us[-1]
-    log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {points / simulated_us:.0f} accepted "
+    log(f"{name}: {seconds:.0f} s of analysis, {seconds / simulated_us:.1f} s a 1 us cycle, {accepted / simulated_us:.0f} accepted "
         f"and {rejected / simulated_us:.0f} rejected time points a cycle, {iterations / points:.1f} Newton iterations a point")
     waves = cycles.read_waves((folder / "waves.txt").read_text(), WAVES)
     codes, undecided = cycles.sample_codes(waves, [t * 1e-6 for t in sample_us], setup.vdd)

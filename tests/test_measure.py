@@ -116,18 +116,19 @@ Total analysis time (seconds) = 502.25
 Transient iterations = 412345
 
 Transient timepoints = 61234
-Accepted timepoints = 61234
+Accepted timepoints = 51358
 Rejected timepoints = 9876
 """
 
 
 def test_cost_known_answer():
-    assert measure.simulation_cost(COST_LOG) == (pytest.approx(502.25), 61234, 412345, 9876)
+    assert measure.simulation_cost(COST_LOG) == (pytest.approx(502.25), 61234, 412345, 51358, 9876)
 
 
 @pytest.mark.parametrize("text", ["", COST_LOG.replace("Transient timepoints", "Transient points"),
                                   COST_LOG.replace("502.25", "x"), COST_LOG.replace("412345", "12"),
-                                  COST_LOG.replace("Rejected timepoints = 9876", "")])
+                                  COST_LOG.replace("Rejected timepoints = 9876", ""),
+                                  COST_LOG.replace("Accepted timepoints = 51358", "Accepted timepoints = 61234")])
 def test_cost_missing_or_garbled_fails(text):
     with pytest.raises(measure.MeasureError):
         measure.simulation_cost(text)
