@@ -1,0 +1,58 @@
+# Verification notes
+
+This note records how the whole-circuit benches are simulated, how their settings compare with a
+converged reference, what a cycle costs and how long CI takes. Every figure names the run that made
+it, and every one comes from the schematic. Hand runs use the same model lines as `signoff sim` at
+the corner named.
+
+## Simulator settings
+
+The whole-circuit deck `benches/ragtimecap.sp` integrates with the trapezoidal rule at trtol 7, with
+reltol 2e-3, abstol 1e-10, vntol 1e-4, chgtol 1e-15 and a 0.5 ns maximum step. The counter, ring,
+sequencer and QE block benches use the same settings. chgtol 1e-15 C puts the ring's few-fF nodes under
+truncation-error control, and vntol 1e-4 V stops Newton from chasing microvolts.
+
+Until this revision the whole circuit ran with Gear's rule at trtol 10, because the counter's clear left
+floating nodes behind a ringing step and the trapezoidal rule then started counts from wrong values
+(`doc/failures/counter-flips-whole-circuit.md`). The counter now clears those nodes through weak devices
+with the precharge cut off (`doc/failures/counter-clear-trap-ringing.md`), and the trapezoidal rule is
+back.
+
+The ring alone (bias and gsro at tt, 15 fF on RO, 800 ns in the fast phase or 3 us in the slow phase)
+shows what the method and the step cap do to the two ring periods:
+
+| hand run | phase | method, step cap | T_H or T_L | against the reference | accepted + rejected points | iterations |
+|---|---|---|---|---|---|---|
+| `fref` | fast | trapezoidal, trtol 1, reltol 1e-4, chgtol 1e-16, 0.1 ns | 5.548 ns | | 53,480 + 22,040 | 224,936 |
+| `f05` | fast | trapezoidal, trtol 7, 0.5 ns | 5.575 ns | +0.48 % | 2,617 + 879 | 16,081 |
+| `fg10` | fast | Gear, trtol 10, 0.5 ns | 5.421 ns | -2.29 % | 3,719 + 1,775 | 24,101 |
+| `S_ref` | slow | as `fref` | 196.67 ns | | 33,941 + 1,740 | 79,639 |
+| `S_05` | slow | trapezoidal, trtol 7, 0.5 ns | 196.17 ns | -0.25 % | 6,137 + 70 | 15,622 |
+| `S_2` | slow | trapezoidal, trtol 7, 2 ns | 203.51 ns | +3.48 % | 1,761 + 81 | 9,438 |
+| `S_g10` | slow | Gear, trtol 10, 0.5 ns | 196.15 ns | -0.26 % | 6,261 + 146 | 17,215 |
+
+The step cap stays at 0.5 ns, because a 2 ns cap moves T_L by 3.5 %.
+
+## Convergence check
+
+«CONVERGE»
+
+## Cost of a cycle
+
+ngspice evaluates every MOSFET at every Newton iteration of every time point, so the cost of a cycle is
+about MOSFETs x attempted points x iterations a point x 2 us. This revision cut the MOSFETs of the
+whole circuit from 664 to 566 and its MIM capacitors from 26 to 11:
+
+| block | MOSFETs before | after | what changed |
+|---|---|---|---|
+| gdb_ctrl | 273 (and 11 MIM) | 172 | T_0 and the wait are one gated ramp stage each in place of 13 ring-stage copies; the MIM capacitors that only steered the time step are gone |
+| qegen | 48 (and 4 MIM) | 38 | four ratioed latches with long pull-ups |
+| gdb_group | 58 | 69 | a mirror and gate line for each buffer |
+| counter | 177 | 179 | weak Y clears and a precharge cut-off, so the trapezoidal rule is safe |
+| the rest | 108 | 108 | |
+
+«COST»
+
+## CI time
+
+«CI»
