@@ -57,3 +57,9 @@ close to CI's limit of 120 minutes. The
 trapezoidal runs themselves scatter: two runs with the same settings (`cost_trap2`, `c2_tr7`) read T_L
 188.6 and 198.2 ns. None of these settings passes `make converge`, which stays open in signoff/pending
 (sim_settings).
+
+## Later
+
+The counter now clears its Y nodes through weak devices, with the precharge cut off during the clear,
+so the ringing dies out before RST falls (`counter-clear-trap-ringing.md`). The whole circuit and its
+block benches integrate with the trapezoidal rule at trtol 7 again.

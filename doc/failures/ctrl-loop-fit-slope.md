@@ -58,3 +58,10 @@ A slow shift of VBP does not explain it (2 pF changed nothing). The separate bia
 +0.07, but decoupling both lines took back 0.03 of that, and the fit's standard error over 18 cycles is
 0.025 to 0.07 (above), so these runs cannot tell a kick on the shared bias from noise. The bench needs
 more cycles, or input times chosen to spread T_Qm wider, before the next change is judged by it.
+
+## Cause
+
+The low slope came from the old T_0 chain, whose stages gave up gate charge into VBP while GDB1 and GDB3
+stored (`ctrl-bias-pumping.md`). T_0 and the wait are now one gated ramp stage each, and each buffer
+mirrors IREF into a gate line of its own (`gdb-shared-line-kick.md`). The loop row now fits the two
+buffer paths pooled over the five function runs.

@@ -11,5 +11,6 @@ the truncation-error check ignores a node that swings less than about 7 fC, and 
 2 fF is far below that, so a step in which Newton lands in the other state of a closed latch is accepted.
 It is the same effect as in `counter-capture-latch-flips.md`.
 
-Each latch node in `spice/qegen.spice` now carries one ring-stage MIM (2 x 2 um, about 8 fF), which brings
-it under the truncation-error check and softens its edges.
+Each latch node then got one ring-stage MIM (2 x 2 um, about 8 fF), which brought it under the
+truncation-error check. Those capacitors only steered the time step, so the detector was rebuilt later as
+four ratioed latches with long pull-ups and no MIM (`qegen-ring-driven-flips.md`).
