@@ -105,6 +105,27 @@ def recover_cycles(codes, release, band=3.0, tail=20):
     return settle_cycles(codes[release:], band, tail)
 
 
+def trim_slopes(tin_ns):
+    """Relative current step a GAIN code and input time an OFS code, about mid codes.
+
+    tin_ns holds the input times in ns of the CTC copies: z_ and f_ for 0 and 5 pF, with mid codes (mid),
+    GAIN 120 (glow) and GAIN 136 (ghigh), and z_olow and z_ohigh for OFS 120 and 136 at 0 pF. The 0 to
+    5 pF span scales as one over the current.
+    """
+    names = [f"{end}_{key}" for key in ("mid", "glow", "ghigh") for end in "zf"] + ["z_olow", "z_ohigh"]
+    missing = [name for name in names if name not in tin_ns]
+    if missing:
+        raise MeasureError(f"no input time for {', '.join(missing)}")
+    span = {key: finite(tin_ns[f"f_{key}"], key) - finite(tin_ns[f"z_{key}"], key) for key in ("mid", "glow", "ghigh")}
+    if min(span.values()) <= 0:
+        raise MeasureError(f"the 5 pF input time must exceed the 0 pF one: spans {span}")
+    gain_per_code = (span["glow"] / span["ghigh"] - 1.0) / 16
+    offset_ns_per_code = (finite(tin_ns["z_ohigh"], "z_ohigh") - finite(tin_ns["z_olow"], "z_olow")) / 16
+    if gain_per_code <= 0 or offset_ns_per_code <= 0:
+        raise MeasureError(f"a larger code must shorten the span and lengthen the zero time: {gain_per_code}, {offset_ns_per_code}")
+    return gain_per_code, offset_ns_per_code
+
+
 def trim_codes(d1, d4, tin1_ns, tin4_ns, gain_per_code, offset_ns_per_code, a1=TARGET_A1, a4=TARGET_A4):
     """GAIN and OFS codes that move D(1 pF) to A1 and D(4 pF) to A4.
 

@@ -47,10 +47,7 @@ def slopes(setup):
         if not match:
             raise wholecircuit.RunError(f"the slope run has no input time for {name}; see {folder}/ngspice.log")
         tin[name] = measure.finite(match[1], f"tin_{name}") * 1e9
-    span = {key: tin[f"f_{key}"] - tin[f"z_{key}"] for key in ("mid", "glow", "ghigh")}
-    gain_per_code = (span["glow"] / span["ghigh"] - 1.0) / 16
-    offset_ns_per_code = (tin["z_ohigh"] - tin["z_olow"]) / 16
-    return gain_per_code, offset_ns_per_code
+    return measure.trim_slopes(tin)
 
 
 def input_ns(run, vdd, settle=10):

@@ -132,3 +132,41 @@ def test_cost_known_answer():
 def test_cost_missing_or_garbled_fails(text):
     with pytest.raises(measure.MeasureError):
         measure.simulation_cost(text)
+
+
+# trim slopes from the CTC copies
+def slope_times(gain_step=0.0015, offset_ns=0.3):
+    # span 300 ns at mid codes, scaled as one over the current; 60 ns at 0 pF
+    span = lambda code: 300.0 / (1 + (code - 128) * gain_step)
+    return {"z_mid": 60.0, "f_mid": 60.0 + span(128), "z_glow": 60.0, "f_glow": 60.0 + span(120),
+            "z_ghigh": 60.0, "f_ghigh": 60.0 + span(136), "z_olow": 60.0 - 8 * offset_ns, "z_ohigh": 60.0 + 8 * offset_ns}
+
+
+def test_trim_slopes_known_answer():
+    gain, offset = measure.trim_slopes(slope_times())
+    # the spans at 120 and 136 differ by a ratio of 1.012 / 0.988, which reads 0.0015 / 0.988 a code
+    assert gain == pytest.approx(0.0015 / (1 - 8 * 0.0015), rel=1e-9)
+    assert offset == pytest.approx(0.3)
+
+
+def test_trim_slopes_swapped_copies_fail():
+    times = slope_times()
+    times["f_glow"], times["f_ghigh"] = times["f_ghigh"], times["f_glow"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_slopes(times)
+    times = slope_times()
+    times["z_olow"], times["z_ohigh"] = times["z_ohigh"], times["z_olow"]
+    with pytest.raises(measure.MeasureError):
+        measure.trim_slopes(times)
+
+
+@pytest.mark.parametrize("change", [{"z_mid": None}, {"f_glow": "x"}, {"f_mid": 10.0}])
+def test_trim_slopes_missing_or_garbled_fails(change):
+    times = slope_times()
+    for key, value in change.items():
+        if value is None:
+            del times[key]
+        else:
+            times[key] = value
+    with pytest.raises(measure.MeasureError):
+        measure.trim_slopes(times)

@@ -27,8 +27,8 @@ the input time, and its mean over many cycles is linear in capacitance.
 |---|---|
 | ring frozen (GATE high), charging starts (TIN high) | about 1 ns |
 | last ring edge has rippled through the counter | 2.8 to 4 ns |
-| count loaded into the static capture register | 3 to 6.4 ns |
-| counter cleared | 4.8 to 9.7 ns |
+| count loaded into the static capture register | 2.9 to 6.4 ns |
+| counter cleared | 4.8 to 9.6 ns |
 | ring released (GATE low) | 14 to 30 ns, set by the stored residues |
 | input time ends (TIN low) | 65 ns at 0 pF to 290 ns at 5 pF (tt, mid codes) |
 | CODE valid | from 30 ns to 3 ns after the next clock rise |

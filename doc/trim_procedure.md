@@ -25,7 +25,9 @@ larger OFS code adds capacitance to the node, so every code rises by about the s
 ## Design flow
 
 At each corner the search runs on the behavioural model without noise and with long means, and its
-codes are applied to the transistor circuit. The model is not built yet. Until it is, the `trim` bench
-(`make trim-transistors`, tt only) takes its starting point from transistor runs at 1 pF and 4 pF at mid
-codes, computes both codes from the input-time slopes of the trim pins, and then runs the trimmed
-circuit at 0, 0.5, 1, 4 and 4.5 pF.
+codes are applied to the transistor circuit. The model is not built yet. Until it is, the `function`
+bench seeds the codes at each corner from 30-cycle transistor runs at 1 pF and 4 pF at mid codes and
+the input-time slopes of the trim pins, prints them with that source, and then runs the circuit at 0,
+0.5, 1, 4 and 4.5 pF with them. Codes seeded that way hit A1 and A4 by construction, so they cannot show
+the model's error, and the tracking and offset rows wait for the model's codes. `make trim-transistors`
+does the same two-point solve on transistors at typical from 50-cycle runs.

@@ -35,7 +35,31 @@ The step cap stays at 0.5 ns, because a 2 ns cap moves T_L by 3.5 %.
 
 ## Convergence check
 
-«CONVERGE»
+`make converge` runs 6 cycles at 4.5 pF at tt, the first from rest, with the bench settings and with a
+reference (0.1 ns step cap, reltol 1e-4, trtol 1, chgtol 1e-16, trapezoidal rule), and compares what the
+model will take from a run over the five cycles after the first. Other settings named on its command line
+are compared with the same reference. Its last run, `converge1` (`make converge` with
+`method=trap,trtol=7` and `method=trap,trtol=4`, on commit bd68b8d), is of the rebuilt sequencer and QE
+detector with the buffers on one shared line and the counter before its clear was mended; the bench
+settings were then Gear's rule at trtol 10. The reference took 2,516 s of analysis.
+
+| figure | reference | Gear, trtol 10 | trapezoidal, trtol 7 | trapezoidal, trtol 4 | allowed |
+|---|---|---|---|---|---|
+| T_H | 5.6114 ns | -2.71 % | +1.72 % | +1.58 % | 0.5 % |
+| T_L | 196.74 ns | -0.31 % | +4.71 % | +1.42 % | 1 % |
+| T_in | 289.84 ns | -0.55 ns | -0.33 ns | -0.37 ns | 0.2 ns |
+| loop slope (3 cycles) | 1.034 | +0.026 | +0.037 | -0.106 | 0.05 |
+| loop intercept | 20.10 ns | -0.60 ns | -0.12 ns | -0.17 ns | 0.3 ns |
+| mean code | 52.0 | +1.2 | -10.6 | -0.8 | 0.3 |
+| verdict | | FAIL | FAIL | FAIL | |
+
+The trapezoidal run at trtol 7 held one wrong start of the old counter (codes 51 51 51 3 51); without it
+its mean code would be 51.0, 1.0 below the reference. No setting passes. The trapezoidal rule at trtol 7
+is kept because it costs about a third less than Gear's rule and reads T_H nearer the reference, but it
+reads T_L 4.7 % long in the whole circuit, where the ring alone reads T_L within 0.3 % with the same
+settings (above). That difference is not traced yet, and the settings stay open in signoff/pending
+(`sim_settings`). The loop fit over the three cycles left after the first from rest is not a usable
+slope; the loop row takes its slope from 200 cycles.
 
 ## Cost of a cycle
 
