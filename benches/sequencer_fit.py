@@ -1,7 +1,6 @@
 """Loop fit and checks on the output of benches/sequencer.sp."""
 
 import argparse
-import math
 import sys
 
 import cycles as loop
@@ -49,35 +48,11 @@ def path_fit(gates, values, first):
 
     Returns both coefficients, their standard errors and the rms residual.
     """
-    rows = [(values[k - 1], values[k - 2], 1.0) for k in range(max(first, 2), len(gates))]
-    ys = [gates[k] for k in range(max(first, 2), len(gates))]
-    if len(rows) < 5:
-        raise MeasureError(f"{len(rows)} cycles are too few for a path fit")
-    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
-    right = [sum(r[i] * y for r, y in zip(rows, ys)) for i in range(3)]
-
-    # invert the normal matrix by Gauss-Jordan elimination
-    size = len(normal)
-    augmented = [normal[i] + [float(i == j) for j in range(size)] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(augmented[row][column]))
-        if abs(augmented[pivot][column]) < 1e-12:
-            raise MeasureError("the path fit is singular")
-        augmented[column], augmented[pivot] = augmented[pivot], augmented[column]
-        scale = augmented[column][column]
-        augmented[column] = [value / scale for value in augmented[column]]
-        for row in range(size):
-            if row != column:
-                factor = augmented[row][column]
-                augmented[row] = [a - factor * b for a, b in zip(augmented[row], augmented[column])]
-    inverse = [row[size:] for row in augmented]
-    coefficients = [sum(inverse[i][j] * right[j] for j in range(size)) for i in range(size)]
-
-    residuals = [y - sum(c * x for c, x in zip(coefficients, r)) for r, y in zip(rows, ys)]
-    variance = sum(e * e for e in residuals) / (len(rows) - size)
-    errors = [math.sqrt(variance * inverse[i][i]) for i in range(2)]
-    rms = math.sqrt(sum(e * e for e in residuals) / len(rows))
-    return coefficients[0], coefficients[1], errors[0], errors[1], rms
+    ks = range(max(first, 2), len(gates))
+    if len(ks) < 5:
+        raise MeasureError(f"{len(ks)} cycles are too few for a path fit")
+    (b3, b1), (e3, e1), rms = loop.pooled_fit([([gates[k] for k in ks], [[values[k - 1], values[k - 2]] for k in ks])])
+    return b3, b1, e3, e1, rms
 
 
 def main():
