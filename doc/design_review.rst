@@ -98,10 +98,11 @@ this design's.
      - critical
      - A ramp-and-clear ring: each stage is charged by an l=2 copy of the bias unit and its load is
        gate oxide, which moves about 4 % over corners against 15 to 20 % for a small MIM capacitor.
-       T_H itself is not proportional to VDD (ring alone +21 % against 5 ns x VDD/1.8 V at ss).
-     - Rows gain_spread and offset_spread from the ``function`` runs. Hand runs of the whole circuit
-       (``all_*``, 7 cycles at 1 and 4 pF) give D(4 pF) - D(1 pF) of 25.5 at tt, 23.5 at ss (-7.8 %) and
-       25.7 at ff (+0.7 %), means of cycles 1 to 6. Only tt runs in CI (signoff/pending, ``all_corners``).
+       T_H itself is not proportional to VDD: the ring alone reads 5.41, 5.87 and 5.15 ns at tt, ss and
+       ff (hand runs ``rc_*``) against 5.0, 4.5 and 5.5 ns (signoff/pending, ``ring_tracking``).
+     - Rows gain_spread and offset_spread from the ``function`` bench's mid-code runs at every corner:
+       -9.0 % and -3.3 % FS at ss_1v62_0c, -2.1 % and -2.4 % FS at ff_1v98_85c in CI run ``ci-98fa50e``
+       (0 at tt by construction), inside the ±12 % and ±8 % of the rows.
    * - R2
      - At ff_1v98_85c the outputs of GDB1 and GDB3 stay high 20 to 32 ns after playback, and the
        loop fit reads slopes of -0.47 to -2.4.
