@@ -126,25 +126,25 @@ this design's.
      - Static capture bits whose feedback inverter never switches. Ripple settles, then the load,
        then a gap of about 1 ns, then the counter reset, each timed by a weak NMOS on a gate
        capacitor so that the delays follow the transistor corner.
-     - Rows undecided and window. ``benches/counter.sp``: 36 captures right at the three corners
-       and at ss with passives low, reset over by CLK + 9.7 ns at the slowest (trapezoidal rule);
-       with Gear's rule at trtol 10, 27 of 27 at the three corners (hand runs ``G10o_*``).
+     - Rows undecided and window at every corner (0 bits; 5.67, 10.62 and 5.49 ns at tt, ss and ff in
+       CI run ``ci-98fa50e``). ``benches/counter.sp`` with its 2 ns clear case: every code right at tt,
+       ss, ff and ss with passives low with either rule, reset over by CLK + 9.6 ns at the slowest.
    * - R5
      - Whole-circuit runs cost about 28 CPU-s a cycle on a quiet machine, and T_H came out 0.7 % long
        against a converged reference.
      - serious
-     - ``make converge`` compares the bench settings with a 0.1 ns reference. The whole circuit now
-       integrates with Gear's rule at trtol 10, because the trapezoidal rule made floating counter
-       nodes jump and started counts from wrong values; this reads T_H 3.2 % short of the reference
-       and costs half as much again in runs side by side (15 % more in CI). Neither the convergence limits nor the cost of 12 CPU-s a cycle
-       are met (signoff/pending, ``sim_settings``).
-     - ``make converge``, recorded in the README; hand runs ``c2_*`` against its reference
-       (``doc/failures/counter-flips-whole-circuit.md``).
+     - ``make converge`` compares the bench settings, and any others named on its command line, with a
+       0.1 ns reference. The whole circuit integrates with the trapezoidal rule at trtol 7 again, now
+       that the counter's clear is safe under it. No setting passes: against the reference of run
+       ``converge1`` the trapezoidal rule reads T_H +1.7 % and T_L +4.7 %, Gear's rule T_H -2.7 % and the
+       mean code +1.2. Neither the convergence limits nor the cost of 12 CPU-s a cycle are met
+       (signoff/pending, ``sim_settings``).
+     - ``make converge`` and the cost table, both in ``doc/verification.md``.
    * - R6
      - The whole-circuit benches never ran outside tt.
      - serious
      - The switch is gone. function and startup run at every corner in CI, power and over-range at tt.
-     - CI run «CIRUN».
+     - CI run ``ci-98fa50e``.
    * - R7
      - The whole-circuit decks were Python strings.
      - minor
@@ -259,8 +259,10 @@ whole-circuit cycle lies in the structure of the circuit, not in the simulator s
        qegen is four ratioed latches (48 to 38 MOSFETs), and the 15 MIM capacitors that only steered the
        time step are gone. The counter clears its Y nodes through weak devices with the precharge cut
        off, so the trapezoidal rule at trtol 7 no longer starts counts wrong (177 to 179 MOSFETs). Three
-       static counters were tried and each needed more devices. «S1STATE»
-     - Cost table in ``doc/verification.md`` «S1RUNS»
+       static counters were tried and each needed more devices. A 4.5 pF cycle now takes 8.0 M MOSFET
+       evaluations against 14.8 M (28.3 against 57.2 CPU-s with seven runs on the machine), against a
+       budget of about 4.5 M (signoff/pending, ``sim_settings``).
+     - Cost table in ``doc/verification.md`` (hand runs ``q_*``) and the CI table of run ``ci-98fa50e``.
    * - S2
      - Function runs at mid codes and trim runs at trim codes double the whole-circuit cycles of a CI.
      - serious
@@ -284,7 +286,9 @@ whole-circuit cycle lies in the structure of the circuit, not in the simulator s
        slope with its reverse fit, and the fit against the stored windows. The low slope had a cause:
        the old T_0 chain gave up gate charge into VBP while GDB1 and GDB3 stored, so they stored at a
        lower current than they played back with (``doc/failures/ctrl-bias-pumping.md``). Each buffer now
-       also mirrors IREF into a gate line of its own. «S4STATE»
+       also mirrors IREF into a gate line of its own. In CI run ``ci-98fa50e`` the two paths read 1.03 and
+       1.13 at tt, 1.05 and 1.10 at ss and 1.03 and 1.12 at ff, with standard errors of 0.025 to 0.054:
+       the slope is now above 1 and still misses the row (signoff/pending, ``loop``).
      - Row loop from the ``function`` runs at every corner.
    * - S5
      - The README reads as a run log.
@@ -327,7 +331,7 @@ only.
      - serious
      - The pooled fit covers 200 cycles and prints its standard errors. The CI table in
        ``doc/verification.md`` counts every bench.
-     - CI run «CIRUN».
+     - CI run ``ci-98fa50e``.
    * - Q4
      - A rule that no node floats collides with the storage nodes.
      - serious

@@ -75,8 +75,56 @@ whole circuit from 664 to 566 and its MIM capacitors from 26 to 11:
 | counter | 177 | 179 | weak Y clears and a precharge cut-off, so the trapezoidal rule is safe |
 | the rest | 108 | 108 | |
 
-«COST»
+The table below compares the circuit before this revision (commit d8dc1e4, Gear's rule at trtol 10)
+with the circuit now, with the trapezoidal rule and with Gear's rule, in 6-cycle runs at tt. The seven runs
+`q_*` ran side by side on an otherwise idle 8-core machine after CI, so their seconds carry the load of
+seven runs; the time points, iterations and device evaluations do not depend on the load. A device
+evaluation is one MOSFET at one Newton iteration.
+
+| hand run | circuit, method | electrode | CPU-s a cycle | accepted + rejected points a cycle | iterations a point | MOSFET evaluations a cycle |
+|---|---|---|---|---|---|---|
+| `q_before_0p5` | before, Gear trtol 10 | 0.5 pF | 29.3 | 2,786 + 558 | 3.80 | 8.4 M |
+| `q_before_4p5` | before, Gear trtol 10 | 4.5 pF | 57.2 | 3,717 + 1,352 | 4.39 | 14.8 M |
+| `q_aftergear_0p5` | now, Gear trtol 10 | 0.5 pF | 21.5 | 2,642 + 423 | 3.49 | 6.1 M |
+| `q_aftergear_4p5` | now, Gear trtol 10 | 4.5 pF | 42.8 | 3,409 + 1,053 | 4.21 | 10.5 M |
+| `q_after_0p5` | now, trapezoidal trtol 7 | 0.5 pF | 18.1 | 2,347 + 213 | 3.69 | 5.3 M |
+| `q_after_4p5` | now, trapezoidal trtol 7 | 4.5 pF | 28.3 | 2,663 + 489 | 4.50 | 8.0 M |
+| `q_step025_4p5` | now, trapezoidal trtol 7, 0.25 ns cap | 4.5 pF | 32.0 | 4,385 + 354 | 3.28 | 8.9 M |
+
+At 4.5 pF the device evaluations a cycle fell from 14.8 M to 8.0 M: 29 % from the devices and time points
+that the rebuilt blocks took out (10.5 M with Gear's rule) and a further 24 % from the trapezoidal rule,
+which rejects half as many points. The budget is 12 CPU-s a cycle at 4.5 pF on a quiet machine, about
+4.5 M evaluations; the circuit takes 8.0 M, so it is missed by a factor of about 1.8 (signoff/pending,
+`sim_settings`). Here an evaluation costs about 3.5 us with seven runs on the machine. Of the accepted
+points of a 4.5 pF cycle in `q_after_4p5` (cycles 1 to 4), 82 fall in the frozen window, 1,022 in the fast
+phase (about 22 a ring period over 47 periods) and 1,498 in the slow phase, nearly all of them at the
+0.5 ns cap. The slow phase is therefore the next lever, but a longer cap moves T_L (above). The run with a
+0.25 ns cap read T_L 201.9 ns against 204.6 ns at 0.5 ns, so the step cap is not what makes the
+trapezoidal rule read T_L long in the whole circuit.
 
 ## CI time
 
-«CI»
+CI run `ci-98fa50e` (`bash .ci/run` with an empty HOME on a clean clone of commit 98fa50e, 8 cores,
+nothing else running) took 85.5 minutes of wall time, 4,972 s of it in the spec check. It ran function and
+startup at tt, ss_1v62_0c and ff_1v98_85c, power and over-range at tt, ctc and trim_range at the three
+corners, gdb over 30 seeds at tt and 1.62 V, and the planted fault. Every whole-circuit run waits until
+fewer ngspice runs than cores are under way on the machine, so at most eight ran at once; signoff's own
+deck runs are not held back by that wait, so a deck run could start beside eight whole-circuit runs.
+
+| bench | corner | whole-circuit cycles | CPU-s of ngspice analysis |
+|---|---|---|---|
+| function (3 seed runs of 30 cycles, 5 runs of 50) | tt | 340 | 7,540 |
+| function | ss_1v62_0c | 340 | 6,753 |
+| function | ff_1v98_85c | 340 | 9,009 |
+| startup (3 runs of 20 cycles) | tt | 60 | 1,811 |
+| startup | ss_1v62_0c | 60 | 1,327 |
+| startup | ff_1v98_85c | 60 | 2,166 |
+| power (45 cycles) | tt | 45 | 1,397 |
+| overrange (2 runs of 32 cycles) | tt | 64 | 2,540 |
+| all whole-circuit benches | | 1,309 | 32,543 (542 core-minutes) |
+
+The block benches (ctc, trim_range, gdb) print no analysis time and are not in the table. With eight runs
+on the machine a cycle cost 15 to 20 s at 0.5 pF and 27 to 34 s at 4.5 pF (ff the most), 4.3 to 4.8
+Newton iterations a point at 4.5 pF. The CI aim is 240 core-minutes, and the whole-circuit benches alone
+take 542, so CI misses its aim of 30 minutes on 8 cores and would not finish within 120 minutes on 2 cores.
+The cost budget above is what closes it.
