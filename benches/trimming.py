@@ -1,4 +1,4 @@
-"""Trim slopes of the CTC and the two-point trim codes from transistor runs."""
+"""Trim slopes of the CTC from one short run of its copies, and the mean input time of a whole-circuit run."""
 
 import re
 
