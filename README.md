@@ -88,7 +88,7 @@ costs and how long CI takes are in `doc/verification.md`.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | in | 20 uA reference into an NMOS diode |
 | CLK | in | 1 MHz, 50 % duty |
-| CX | analog | electrode to VSS, 0 to 5 pF |
+| CX | analog | electrode to VSS, 0 to 5 pF. Every figure assumes 0.5 pF of pin capacitance from CX to VSS beside the electrode, with the electrode behind 200 Ohm. A pin capacitance that differs from 0.5 pF by more than about 0.5 pF leaves the offset trim short: the trim reaches at least 11.0 % FS, 0.55 pF, each side of the mid code (offset_trim_range, schematic, CI run ci-98fa50e) |
 | GAIN[7:0] | in | charging current trim, nominal at 128, 0.15 % of nominal per code |
 | OFS[7:0] | in | offset capacitor bank of 255 unit cells, nominal at 128 |
 | CODE[6:0] | out | count of the last cycle, valid from CLK + 30 ns to the next CLK + 3 ns, holds at 127 |

@@ -15,11 +15,11 @@ the input time, and its mean over many cycles is linear in capacitance.
 
 | quantity | value |
 |---|---|
-| supply | 1.62 to 1.98 V |
+| supply | 1.62 to 1.98 V. The trim codes hold only at the supply at which they were found, because full scale moves with VDD, so run the macro from a regulated supply and trim it at that supply |
 | temperature | 0 to 85 C |
 | reference current IREF | 20 uA into an NMOS diode |
 | clock | 1 MHz, 50 % duty |
-| electrode | 0 to 5 pF to VSS |
+| electrode | 0 to 5 pF to VSS, behind 200 Ohm, beside 0.5 pF of pin capacitance from CX to VSS; every figure assumes both. A pin capacitance that differs from 0.5 pF by more than about 0.5 pF leaves the offset trim short: the trim reaches at least 11.0 % FS, 0.55 pF, each side of the mid code (offset_trim_range, schematic, CI run ci-98fa50e) |
 
 ## Timing of a cycle
 

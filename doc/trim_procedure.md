@@ -4,7 +4,8 @@ ragtimecap is trimmed once in production test with two precision capacitors, 1 p
 at the CX pin. The trim sets the full scale with GAIN[7:0] and the offset with OFS[7:0], so that the
 mean code at 1 pF equals the target A1 and the mean code at 4 pF equals the target A4. A1 and A4 are
 fixed for the product. The nominal line through them defines full scale, offset and tracking for every
-figure in the datasheet.
+figure in the datasheet. The codes hold only at the supply at which they were found, because full scale
+moves with VDD, so the macro is run from a regulated supply and trimmed at that supply.
 
 ## Measuring a point
 
